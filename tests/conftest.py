@@ -102,7 +102,7 @@ def gds(tmp_path):
 @pytest.fixture(scope="session")
 def real_export(tmp_path_factory):
     """Raw sky130A GDS of a small cell "inv" written by PDKMaster's export2db."""
-    sky130 = pytest.importorskip("c4m.pdk.sky130")
+    from c4m.pdk import sky130
     from pdkmaster.io.klayout import export2db
     from pdkmaster.technology import geometry as geo
 
@@ -138,6 +138,6 @@ def built_cells(tmp_path_factory):
     from irvane.layout import build
 
     out = tmp_path_factory.mktemp("cells")
-    for name in ("rf_stcell", "rf_rport"):
+    for name in build.GENERATORS:
         build.build(name, out)
     return out

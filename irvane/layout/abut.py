@@ -8,11 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import floorplan, rport, stcell
+from . import floorplan
 from .postprocess import LayoutError, load_cell
-
-# one bit of a row, left to right
-BIT = (("rf_stcell", stcell.WIDTH), ("rf_rport", rport.WIDTH))
 
 
 def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut"):
@@ -24,24 +21,24 @@ def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut"):
     layout.dbu = 0.001
     top = layout.create_cell(name)
     cells = {}
-    for cell_name, _ in BIT:
+    for record in floorplan.BIT:
         # keep the source layout referenced until its cell is copied
-        source, source_cell = load_cell(Path(gds_dir) / f"{cell_name}.gds", cell_name)
-        cell = layout.create_cell(cell_name)
+        source, source_cell = load_cell(Path(gds_dir) / f"{record.name}.gds", record.name)
+        cell = layout.create_cell(record.name)
         cell.copy_tree(source_cell)
-        cells[cell_name] = cell
+        cells[record.name] = cell
 
     height = round(floorplan.HEIGHT / layout.dbu)
     for row in range(rows):
         x = 0
         for _ in range(columns):
-            for cell_name, width in BIT:
+            for record in floorplan.BIT:
                 if row % 2:
                     trans = kdb.Trans(0, True, x, (row + 1) * height)
                 else:
                     trans = kdb.Trans(0, False, x, row * height)
-                top.insert(kdb.CellInstArray(cells[cell_name].cell_index(), trans))
-                x += round(width / layout.dbu)
+                top.insert(kdb.CellInstArray(cells[record.name].cell_index(), trans))
+                x += round(record.width / layout.dbu)
 
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))

@@ -9,26 +9,13 @@ from pathlib import Path
 
 from . import draw, floorplan, lef, postprocess, rport, stcell
 
-GENERATORS = {
-    "rf_stcell": (stcell.draw, stcell.WIDTH),
-    "rf_rport":  (rport.draw, rport.WIDTH),
-}
-
-# pin directions for the LEF abstracts
-PINS = {
-    "rf_stcell": [("WBL", "INPUT", "SIGNAL"), ("WBLB", "INPUT", "SIGNAL"), ("WWL", "INPUT", "SIGNAL"),
-                  ("Q", "OUTPUT", "SIGNAL"), ("QB", "OUTPUT", "SIGNAL"),
-                  ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")],
-    "rf_rport":  [("QB", "INPUT", "SIGNAL"), ("RWL", "INPUT", "SIGNAL"), ("RWLB", "INPUT", "SIGNAL"),
-                  ("RBL", "OUTPUT", "SIGNAL"),
-                  ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")],
-}
+GENERATORS = {module.CELL.name: module.draw for module in (stcell, rport)}
 
 
 def build(name, out_dir):
-    generate, width = GENERATORS[name]
+    record = floorplan.CELLS[name]
     library = draw.new_library(name)
-    generate(library)
+    GENERATORS[name](library)
 
     raw = out_dir / "raw" / f"{name}.gds"
     gds = out_dir / "gds" / f"{name}.gds"
@@ -37,8 +24,8 @@ def build(name, out_dir):
         path.parent.mkdir(parents=True, exist_ok=True)
 
     draw.export_raw(library, raw)
-    postprocess.finish(raw, gds, name, (0.0, 0.0, width, floorplan.HEIGHT))
-    lef.write_lef(gds, name, PINS[name], lef_path)
+    postprocess.finish(raw, gds, name, (0.0, 0.0, record.width, floorplan.HEIGHT))
+    lef.write_lef(gds, name, record.ports, lef_path)
 
 
 def main(argv=None):

@@ -45,14 +45,16 @@ def centred(x, y, width, height):
 # ------------------------------------------------------------------------------
 
 class Drawer:
-    def __init__(self, name, library):
+    def __init__(self, record, library):
         self.cell = _cell.Cell(
-            name=name, tech=TECH, cktfab=sky130.cktfab, layoutfab=sky130.layoutfab,
+            name=record.name, tech=TECH, cktfab=sky130.cktfab, layoutfab=sky130.layoutfab,
         )
         library.cells += self.cell
         self.circuit = self.cell.new_circuit()
         self.nets = {}
         self._layouter = None
+        for port in record.ports:
+            self.net(port.name, external=True)
 
     # schematic side
     def net(self, name, external=False):

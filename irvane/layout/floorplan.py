@@ -1,8 +1,47 @@
 # ------------------------------------------------------------------------------
-# floorplan.py: rows, rails and tracks shared by the slice
+# floorplan.py: cells, rows, rails and tracks shared by the slice
 # ------------------------------------------------------------------------------
 
+from typing import NamedTuple
+
 from .draw import box
+
+
+class Port(NamedTuple):
+    name:      str
+    direction: str
+    use:       str
+
+
+class Cell(NamedTuple):
+    name:  str
+    width: float
+    ports: tuple
+
+
+def _signals(direction, *names):
+    return tuple(Port(name, direction, "SIGNAL") for name in names)
+
+
+SUPPLIES = (Port("VDD", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND"))
+
+# ------------------------------------------------------------------------------
+# leaf cells
+# ------------------------------------------------------------------------------
+
+STCELL = Cell("rf_stcell", 4.92,
+              _signals("INPUT", "WBL", "WBLB", "WWL") + _signals("OUTPUT", "Q", "QB") + SUPPLIES)
+RPORT  = Cell("rf_rport", 3.81,
+              _signals("INPUT", "QB", "RWL", "RWLB") + _signals("OUTPUT", "RBL") + SUPPLIES)
+
+CELLS = {cell.name: cell for cell in (STCELL, RPORT)}
+
+# one bit of a row, left to right
+BIT = (STCELL, RPORT)
+
+# ------------------------------------------------------------------------------
+# row
+# ------------------------------------------------------------------------------
 
 # cell height and rails, um
 HEIGHT     = 4.30
@@ -23,6 +62,17 @@ WWL_TRACK_Y  = 0.995
 RWL_TRACK_Y  = 1.81
 RWLB_TRACK_Y = 3.17
 TRACK_HALF   = 0.165
+
+# Q and QB on met1 across the rf_stcell to rf_rport edge
+Q_TRACK_Y  = 2.455
+QB_TRACK_Y = 2.855
+EDGE_HALF  = 0.115
+
+# bit line columns on met2, from the left edge of their cell
+WBL_X        = 0.685
+WBLB_X       = 4.235
+RBL_X        = 1.78
+BITLINE_HALF = 0.07
 
 
 def rails(d, width, ntap_row=True):
@@ -51,3 +101,11 @@ def implants(d, width, psdm_bottom, psdm_box=None):
 
 def track(d, net, y, width):
     d.rect("m3", net, box(0.0, y - TRACK_HALF, width, y + TRACK_HALF), pin=True)
+
+
+def bitline(d, net, x):
+    d.rect("m2", net, box(x - BITLINE_HALF, 0.0, x + BITLINE_HALF, HEIGHT), pin=True)
+
+
+def edge_pin(d, net, y, left, right):
+    d.rect("m1", net, box(left, y - EDGE_HALF, right, y + EDGE_HALF), pin=True)

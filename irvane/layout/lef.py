@@ -11,21 +11,19 @@ from typing import Dict, Iterable, List, Optional, Sequence, Tuple
 
 import klayout.db as kdb
 
+from irvane.layout.layers import BOUNDARY, DRAWN, LI, MET1, MET2, MET3, MET4, MET5, PIN, VIA3
 from irvane.layout.postprocess import (
-    BOUNDARY, LayoutError, describe_outside, fmt_um, layer_indexes, load_cell,
-    region_of, shapes_outside,
+    LayoutError, describe_outside, fmt_um, layer_indexes, load_cell, region_of, shapes_outside,
 )
 
 __all__ = ["LefError", "PinSpec", "ROUTING_LAYERS", "make_lef", "write_lef", "main"]
 
-# routing layers and datatypes
-ROUTING_LAYERS: Dict[int, str] = {67: "li1", 68: "met1", 69: "met2", 70: "met3"}
-DRAWN = 20
-PIN   = 16
+# routing layers by GDS layer number
+ROUTING_LAYERS: Dict[int, str] = {LI[0]: "li1", MET1[0]: "met1", MET2[0]: "met2", MET3[0]: "met3"}
 
 # via3, met4, via4 and met5
-ABOVE_MET3_LAYERS = (71, 72)
-ABOVE_MET3_SHAPES = ((70, 44),)
+ABOVE_MET3_LAYERS = (MET4[0], MET5[0])
+ABOVE_MET3_SHAPES = (VIA3,)
 
 # pin attributes
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")

@@ -4,18 +4,18 @@
 
 from .draw import Drawer, NFET, PFET, box, LICON
 from . import floorplan as fp
-from .stcell import QB_TRACK_Y
 
 # device size, um
 PORT_WIDTH = 2.00
 
 # cell outline and columns
-WIDTH     = 3.81
+CELL      = fp.RPORT
+WIDTH     = CELL.width
 QB_X      = 0.30
 DIFF_LEFT = 0.78
 ENABLE_X  = 3.10
 NTAP_X    = 3.50
-RBL_X     = 1.78
+RBL_X     = fp.RBL_X
 
 # n stack: VSS row, QB gate, RWL gate, RBL row
 N_VSS_Y  = 0.78
@@ -35,9 +35,7 @@ QB_LOWER_Y     = 0.895
 
 
 def draw(library):
-    d = Drawer("rf_rport", library)
-    for name in ("QB", "RWL", "RWLB", "RBL", "VDD", "VSS"):
-        d.net(name, external=True)
+    d = Drawer(CELL, library)
 
     centre = DIFF_LEFT + PORT_WIDTH / 2
     right = DIFF_LEFT + PORT_WIDTH
@@ -66,7 +64,7 @@ def draw(library):
     for y in (N_RBL_Y, P_RBL_Y):
         d.mcon("RBL", RBL_X, y, m1_vertical=False)
         d.via1("RBL", RBL_X, y, m2_vertical=False)
-    d.rect("m2", "RBL", box(RBL_X - 0.07, 0.0, RBL_X + 0.07, fp.HEIGHT), pin=True)
+    fp.bitline(d, "RBL", RBL_X)
 
     # QB gates: poly out to the left, joined on met1
     for gate_y, contact_y in ((ND_Y, QB_LOWER_Y), (PD_Y, QB_UPPER_Y)):
@@ -76,7 +74,7 @@ def draw(library):
         d.licon("QB", QB_X, contact_y)
         d.mcon("QB", QB_X, contact_y)
     d.rect("m1", "QB", box(QB_X - 0.115, QB_LOWER_Y, QB_X + 0.115, QB_UPPER_Y))
-    d.rect("m1", "QB", box(0.0, QB_TRACK_Y - 0.115, QB_X + 0.115, QB_TRACK_Y + 0.115), pin=True)
+    fp.edge_pin(d, "QB", fp.QB_TRACK_Y, 0.0, QB_X + 0.115)
 
     # enables: poly out to the right, up to the met3 tracks
     for net, gate_y, contact_y, track_y in (

@@ -10,7 +10,8 @@ CORE_WIDTH   = 0.42
 ACCESS_WIDTH = 2.00
 
 # cell outline
-WIDTH  = 4.92
+CELL   = fp.STCELL
+WIDTH  = CELL.width
 MARGIN = 0.185
 
 # gate and node columns of one half, from its output end
@@ -28,22 +29,18 @@ WBL_ROW_Y  = 0.78
 Q_ROW_Y    = 1.21
 VX_TRACK_Y = 1.55
 N_ROW_Y    = 1.97
-Q_TRACK_Y  = 2.455
-QB_TRACK_Y = 2.855
+Q_TRACK_Y  = fp.Q_TRACK_Y
+QB_TRACK_Y = fp.QB_TRACK_Y
 VSS_LINK_Y = 2.655
 P_ROW_Y    = 3.385
 
-# bit line and word line positions
-WBL_X  = 0.50
-WBLB_X = 4.05
+# word line contact and Q pin columns
 WWL_X  = 2.275
 QPIN_X = 4.425
 
 
 def draw(library):
-    d = Drawer("rf_stcell", library)
-    for name in ("WBL", "WBLB", "WWL", "Q", "QB", "VDD", "VSS"):
-        d.net(name, external=True)
+    d = Drawer(CELL, library)
 
     def x(offset, mirrored=False):
         return MARGIN + (HALF_SPAN - offset if mirrored else offset)
@@ -185,8 +182,8 @@ def _wire(d, x):
 
     # output pins on the edge shared with rf_rport
     d.mcon("Q", x(QPIN_X), Q_TRACK_Y, m1_vertical=False)
-    d.rect("m1", "Q", box(x(QPIN_X) - 0.145, Q_TRACK_Y - 0.115, WIDTH, Q_TRACK_Y + 0.115), pin=True)
-    d.rect("m1", "QB", box(qb_right - 0.16, QB_TRACK_Y - 0.115, WIDTH, QB_TRACK_Y + 0.115), pin=True)
+    fp.edge_pin(d, "Q", Q_TRACK_Y, x(QPIN_X) - 0.145, WIDTH)
+    fp.edge_pin(d, "QB", QB_TRACK_Y, qb_right - 0.16, WIDTH)
 
     # ----------------------------------------------------------------------
     # write access
@@ -196,10 +193,10 @@ def _wire(d, x):
         d.licon_row(source, left + 0.06, right - 0.06, WBL_ROW_Y)
         d.licon_row(drain, left + 0.06, right - 0.06, Q_ROW_Y)
 
-    for net, bx in (("WBL", WBL_X), ("WBLB", WBLB_X)):
-        d.mcon(net, x(bx), WBL_ROW_Y, m1_vertical=False)
-        d.via1(net, x(bx), WBL_ROW_Y, m2_vertical=False)
-        d.rect("m2", net, box(x(bx) - 0.07, 0.0, x(bx) + 0.07, fp.HEIGHT), pin=True)
+    for net, bx in (("WBL", fp.WBL_X), ("WBLB", fp.WBLB_X)):
+        d.mcon(net, bx, WBL_ROW_Y, m1_vertical=False)
+        d.via1(net, bx, WBL_ROW_Y, m2_vertical=False)
+        fp.bitline(d, net, bx)
 
     # word line: one poly across both devices, up to met3
     d.rect("poly", "WWL", box(MARGIN + 2.0, ACCESS_Y - 0.075, MARGIN + 2.55, ACCESS_Y + 0.075))

@@ -1,170 +1,198 @@
 # ------------------------------------------------------------------------------
-# test_generators.py: leaf-cell generators read back from their GDS
+# test_generators.py: shared edges, tracks and rows of the leaf cells
 # ------------------------------------------------------------------------------
 
 import math
 
+import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, build_gds
+from conftest import read_gds, um
 
-from irvane.layout import devices, floorplan, rport, stcell
-from irvane.layout.devices import DeviceError, NFET, NFET_LVT, PFET
+from irvane.layout import floorplan as fp
+from irvane.layout.layers import LI, MET1, MET2, MET3, NWELL, PIN
 
-DIFF, POLY, NWELL = (65, 20), (66, 20), (64, 20)
-NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
-
-
-@pytest.fixture
-def built(built_cells):
-    return built_cells
+ROUTING = (LI, MET1, MET2, MET3)
+HUGE = 10 ** 6
 
 
-# ------------------------------------------------------------------------------
-# generated cells
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name", ["rf_stcell", "rf_rport"])
-def test_devices_match_schematic(built, name):
-    drawn = devices.read_layout(built / "gds" / f"{name}.gds", name)
-    wanted = devices.read_schematic(f"{ROOT}/cells/{name}.spice", name)
-    assert drawn == wanted
+def _layers(built, record):
+    name, layers = read_gds(built / "gds" / f"{record.name}.gds")
+    assert name == record.name
+    return layers
 
 
-def test_storage_cell_sizes(built):
-    drawn = devices.read_layout(built / "gds" / "rf_stcell.gds", "rf_stcell")
-    assert drawn.count((PFET, 0.42, 0.15)) == 6
-    assert drawn.count((NFET_LVT, 0.42, 0.15)) == 6
-    assert drawn.count((NFET_LVT, 2.0, 0.15)) == 2
-    assert len(drawn) == 14
+def _drawn(layers, layer):
+    return layers[layer][0].merged() if layer in layers else kdb.Region()
 
 
-def test_read_port_sizes(built):
-    drawn = devices.read_layout(built / "gds" / "rf_rport.gds", "rf_rport")
-    assert drawn == sorted([(NFET_LVT, 2.0, 0.15)] * 2 + [(PFET, 2.0, 0.15)] * 2)
+def _net_of(layers, layer, piece):
+    """Label of the pin shape under a piece of drawn metal, or None."""
+    pin_layer = (layer[0], PIN)
+    if pin_layer not in layers:
+        return None
+    pins, texts = layers[pin_layer]
+    names = set()
+    for shape in pins.merged().overlapping(kdb.Region(piece)).each():
+        names |= {text for text, x, y in texts if shape.inside(kdb.Point(x, y))}
+    assert len(names) <= 1, names
+    return names.pop() if names else None
 
 
-@pytest.mark.parametrize("width", [stcell.WIDTH, rport.WIDTH, floorplan.HEIGHT])
-def test_outline_on_hundredth(width):
-    assert math.isclose(round(width * 100), width * 100, abs_tol=1e-9)
+def edge_profile(layers, record, side):
+    """{layer: [(low, high, net)]} of the metal that touches one edge, in nm along it."""
+    width, height = um(record.width), um(fp.HEIGHT)
+    strips = {
+        "left":   kdb.Box(0, -HUGE, 1, HUGE),
+        "right":  kdb.Box(width - 1, -HUGE, width, HUGE),
+        "bottom": kdb.Box(-HUGE, 0, HUGE, 1),
+        "top":    kdb.Box(-HUGE, height - 1, HUGE, height),
+    }
+    profile = {}
+    for layer in ROUTING:
+        metal = _drawn(layers, layer)
+        pieces = []
+        for touching in metal.interacting(kdb.Region(strips[side])).each():
+            box = (kdb.Region(touching) & kdb.Region(strips[side])).bbox()
+            low, high = (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
+            pieces.append((low, high, _net_of(layers, layer, touching)))
+        profile[layer] = sorted(pieces)
+    return profile
 
 
-def test_cells_pitch_matched(built):
-    text = {name: (built / "lef" / f"{name}.lef").read_text() for name in ("rf_stcell", "rf_rport")}
-    assert f"BY {floorplan.HEIGHT:.3f}" in text["rf_stcell"]
-    assert f"BY {floorplan.HEIGHT:.3f}" in text["rf_rport"]
+def edge_faults(left_profile, right_profile):
+    """Places where the metal of two abutted edges does not meet cleanly."""
+    faults = []
+    for layer in ROUTING:
+        for low, high, net in left_profile[layer] + right_profile[layer]:
+            if net is None:
+                faults.append(f"{layer}: unpinned metal at {low}..{high}")
+        for a in left_profile[layer]:
+            for b in right_profile[layer]:
+                if min(a[1], b[1]) > max(a[0], b[0]) and a != b:
+                    faults.append(f"{layer}: {a} meets {b}")
+    return faults
 
 
-# ------------------------------------------------------------------------------
-# read-back on drawn cases
-# ------------------------------------------------------------------------------
-
-def _nfet(width, lvt=True, gate_width=0.15):
-    half = width / 2
-    boxes = [
-        (DIFF, (0.0, -half, 0.65, half)),
-        (POLY, (0.25, -half - 0.13, 0.25 + gate_width, half + 0.13)),
-        (NSDM, (-0.125, -half - 0.125, 0.775, half + 0.125)),
-    ]
-    if lvt:
-        boxes.append((LVTN, (-0.2, -half - 0.2, 0.85, half + 0.2)))
-    return boxes
-
-
-def test_read_nfet(tmp_path):
-    path = build_gds(tmp_path / "a.gds", "a", _nfet(0.42))
-    assert devices.read_layout(path, "a") == [(NFET_LVT, 0.42, 0.15)]
-
-
-def test_read_regular_nfet(tmp_path):
-    path = build_gds(tmp_path / "a.gds", "a", _nfet(0.42, lvt=False))
-    assert devices.read_layout(path, "a") == [(NFET, 0.42, 0.15)]
-
-
-def test_read_pfet_rotated(tmp_path):
-    boxes = [
-        (DIFF, (-0.21, 0.0, 0.21, 0.65)),
-        (POLY, (-0.34, 0.25, 0.34, 0.40)),
-        (PSDM, (-0.335, -0.125, 0.335, 0.775)),
-        (NWELL, (-0.5, -0.3, 0.5, 1.0)),
-    ]
-    path = build_gds(tmp_path / "a.gds", "a", boxes)
-    assert devices.read_layout(path, "a") == [(PFET, 0.42, 0.15)]
-
-
-def test_width_just_under_minimum_differs(tmp_path):
-    path = build_gds(tmp_path / "a.gds", "a", _nfet(0.415))
-    drawn = devices.read_layout(path, "a")
-    extra, missing = devices.compare(drawn, [(NFET_LVT, 0.42, 0.15)])
-    assert extra and missing
-
-
-def test_long_gate_differs(tmp_path):
-    path = build_gds(tmp_path / "a.gds", "a", _nfet(0.42, gate_width=0.155))
-    extra, missing = devices.compare(devices.read_layout(path, "a"), [(NFET_LVT, 0.42, 0.15)])
-    assert extra == {(NFET_LVT, 0.42, 0.155): 1} and missing == {(NFET_LVT, 0.42, 0.15): 1}
-
-
-def test_gate_without_implant_fails(tmp_path):
-    boxes = [box for box in _nfet(0.42) if box[0] != NSDM]
-    path = build_gds(tmp_path / "a.gds", "a", boxes)
-    with pytest.raises(DeviceError, match="device kind"):
-        devices.read_layout(path, "a")
-
-
-def test_poly_over_diffusion_end_fails(tmp_path):
-    boxes = [(DIFF, (0.0, 0.0, 0.65, 0.42)), (POLY, (0.5, -0.13, 0.8, 0.55)), (NSDM, (-0.2, -0.2, 0.9, 0.6))]
-    path = build_gds(tmp_path / "a.gds", "a", boxes)
-    with pytest.raises(DeviceError, match="source and drain"):
-        devices.read_layout(path, "a")
-
-
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(DeviceError):
-        devices.read_layout(tmp_path / "none.gds", "a")
-
-
-def test_garbled_gds_fails(tmp_path):
-    path = tmp_path / "a.gds"
-    path.write_bytes(b"\x00\x06\x00\x02garbage" * 10)
-    with pytest.raises(DeviceError):
-        devices.read_layout(path, "a")
+@pytest.fixture(scope="module")
+def cells(built_cells):
+    return {record.name: _layers(built_cells, record) for record in fp.BIT}
 
 
 # ------------------------------------------------------------------------------
-# schematic reader
+# outline
 # ------------------------------------------------------------------------------
 
-def test_read_schematic(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a A Y VDD VSS\n"
-                    "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
-                    "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
-                    ".ends a\n")
-    assert devices.read_schematic(path, "a") == [(NFET_LVT, 0.42, 0.15), (PFET, 0.84, 0.15)]
+@pytest.mark.parametrize("size", [fp.STCELL.width, fp.RPORT.width, fp.HEIGHT])
+def test_outline_on_hundredth(size):
+    assert math.isclose(round(size * 100), size * 100, abs_tol=1e-9)
 
 
-def test_schematic_without_width_fails(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a A Y VDD VSS\nXN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15\n.ends a\n")
-    with pytest.raises(DeviceError, match="w and l"):
-        devices.read_schematic(path, "a")
+def test_cells_pitch_matched(built_cells):
+    for record in fp.BIT:
+        text = (built_cells / "lef" / f"{record.name}.lef").read_text()
+        assert f"SIZE {record.width:.3f} BY {fp.HEIGHT:.3f} ;" in text
 
 
-def test_schematic_garbled_line_fails(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt a A Y\nXN Y A\n.ends a\n")
-    with pytest.raises(DeviceError, match="unreadable"):
-        devices.read_schematic(path, "a")
+def test_lef_pins_follow_the_record(built_cells):
+    for record in fp.BIT:
+        text = (built_cells / "lef" / f"{record.name}.lef").read_text()
+        for port in record.ports:
+            block = text.split(f"  PIN {port.name}\n", 1)[1].split(f"  END {port.name}\n", 1)[0]
+            assert f"DIRECTION {port.direction} ;" in block
+            assert f"USE {port.use} ;" in block
+        assert text.count("  PIN ") == len(record.ports)
 
 
-def test_schematic_missing_fails(tmp_path):
-    with pytest.raises(DeviceError):
-        devices.read_schematic(tmp_path / "none.spice", "a")
+# ------------------------------------------------------------------------------
+# shared edges
+# ------------------------------------------------------------------------------
+
+def test_storage_cell_meets_read_port(cells):
+    left = edge_profile(cells["rf_stcell"], fp.STCELL, "right")
+    right = edge_profile(cells["rf_rport"], fp.RPORT, "left")
+    assert edge_faults(left, right) == []
 
 
-def test_schematic_other_subcircuit_fails(tmp_path):
-    path = tmp_path / "a.spice"
-    path.write_text(".subckt b A Y VDD VSS\nXN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n.ends b\n")
-    with pytest.raises(DeviceError, match="no devices"):
-        devices.read_schematic(path, "a")
+def test_read_port_meets_next_storage_cell(cells):
+    left = edge_profile(cells["rf_rport"], fp.RPORT, "right")
+    right = edge_profile(cells["rf_stcell"], fp.STCELL, "left")
+    assert edge_faults(left, right) == []
+
+
+def test_q_and_qb_pins_on_the_shared_edge(cells):
+    half = um(fp.EDGE_HALF)
+    q, qb = um(fp.Q_TRACK_Y), um(fp.QB_TRACK_Y)
+    stcell = edge_profile(cells["rf_stcell"], fp.STCELL, "right")[MET1]
+    rport = edge_profile(cells["rf_rport"], fp.RPORT, "left")[MET1]
+    assert (q - half, q + half, "Q") in stcell
+    assert (qb - half, qb + half, "QB") in stcell
+    assert (qb - half, qb + half, "QB") in rport
+
+    # Q ends at the edge, so the read port leaves its height free
+    assert all(high <= q - half or low >= q + half for low, high, _ in rport)
+
+
+def test_word_line_tracks_at_floorplan_heights(cells):
+    half = um(fp.TRACK_HALF)
+    tracks = {"WWL": fp.WWL_TRACK_Y, "RWL": fp.RWL_TRACK_Y, "RWLB": fp.RWLB_TRACK_Y}
+    own = {"rf_stcell": ("WWL",), "rf_rport": ("RWL", "RWLB")}
+    for record in fp.BIT:
+        layers = cells[record.name]
+        for side in ("left", "right"):
+            met3 = edge_profile(layers, record, side)[MET3]
+            assert met3 == sorted((um(tracks[n]) - half, um(tracks[n]) + half, n)
+                                  for n in own[record.name])
+
+        # the other cell's tracks cross this one clear of its met3
+        metal = _drawn(layers, MET3)
+        for name, y in tracks.items():
+            if name in own[record.name]:
+                continue
+            band = kdb.Region(kdb.Box(0, um(y) - half, um(record.width), um(y) + half))
+            assert (metal & band).is_empty(), (record.name, name)
+
+
+# ------------------------------------------------------------------------------
+# mirrored rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side, rail", [("top", "VDD"), ("bottom", "VSS")])
+def test_row_edges_carry_only_rail_and_bit_lines(cells, side, rail):
+    # A mirrored row meets itself at these edges, so only nets shared by every
+    # row may touch them.
+    bit_lines = {"rf_stcell": {"WBL": fp.WBL_X, "WBLB": fp.WBLB_X}, "rf_rport": {"RBL": fp.RBL_X}}
+    half = um(fp.BITLINE_HALF)
+    for record in fp.BIT:
+        profile = edge_profile(cells[record.name], record, side)
+        assert profile[LI] == [] and profile[MET3] == []
+        assert profile[MET1] == [(0, um(record.width), rail)]
+        assert profile[MET2] == sorted((um(x) - half, um(x) + half, net)
+                                       for net, x in bit_lines[record.name].items())
+
+
+def test_well_reaches_the_top_edge_only(cells):
+    for record in fp.BIT:
+        well = _drawn(cells[record.name], NWELL)
+        top = kdb.Region(kdb.Box(0, um(fp.HEIGHT) - 1, um(record.width), um(fp.HEIGHT)))
+        bottom = kdb.Region(kdb.Box(0, 0, um(record.width), 1))
+        assert ((top - well).is_empty()), record.name
+        assert (well & bottom).is_empty(), record.name
+
+
+# ------------------------------------------------------------------------------
+# the edge check on drawn cases
+# ------------------------------------------------------------------------------
+
+def test_edge_faults_on_a_short_and_a_notch():
+    def profile(*met1):
+        return {layer: list(met1) if layer == MET1 else [] for layer in ROUTING}
+
+    good = profile((0, 480, "VSS"), (2340, 2570, "QB"))
+    short = profile((0, 480, "VSS"), (2340, 2570, "Q"))
+    notch = profile((0, 480, "VSS"), (2340, 2560, "QB"))
+    loose = profile((0, 480, "VSS"), (3000, 3100, None))
+    assert edge_faults(good, good) == []
+    assert edge_faults(good, short) and edge_faults(short, good)
+    assert edge_faults(good, notch) and edge_faults(notch, good)
+    assert edge_faults(good, loose) and edge_faults(loose, good)

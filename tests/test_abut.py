@@ -5,7 +5,9 @@
 import klayout.db as kdb
 import pytest
 
-from irvane.layout import abut, floorplan, rport, stcell
+from conftest import read_gds, um
+from irvane.layout import abut, floorplan as fp
+from irvane.layout.layers import MET1, MET1_PIN, NWELL
 from irvane.layout.postprocess import LayoutError
 
 
@@ -26,28 +28,53 @@ def test_array_pitch_and_mirroring(gds_dir, tmp_path):
     layout, placed = _instances(out)
     assert len(placed) == 8
 
-    bit = round((stcell.WIDTH + rport.WIDTH) * 1000)
-    height = round(floorplan.HEIGHT * 1000)
+    bit = um(fp.STCELL.width + fp.RPORT.width)
+    height = um(fp.HEIGHT)
     stcells = sorted((t.disp.x, t.disp.y, t.is_mirror()) for n, t in placed if n == "rf_stcell")
     assert stcells == [(0, 0, False), (0, 2 * height, True), (bit, 0, False), (bit, 2 * height, True)]
 
     ports = sorted((t.disp.x, t.disp.y) for n, t in placed if n == "rf_rport")
-    assert ports[0] == (round(stcell.WIDTH * 1000), 0)
+    assert ports[0] == (um(fp.STCELL.width), 0)
 
 
-def test_mirrored_row_shares_the_rail(gds_dir, tmp_path):
-    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=2)
-    layout = kdb.Layout()
-    layout.read(str(out))
-    box = layout.top_cell().bbox()
-    assert box.height() == 2 * round(floorplan.HEIGHT * 1000)
+def _rail_labels(layers, low, high):
+    """Met1 pin labels between two heights, in nm."""
+    return {text for text, x, y in layers[MET1_PIN][1] if low < y < high}
 
 
-def test_single_column_refused(gds_dir, tmp_path):
-    with pytest.raises(LayoutError):
-        abut.write_array(gds_dir, tmp_path / "a.gds", columns=1, rows=2)
+@pytest.mark.parametrize("rows", [2, 3])
+def test_mirrored_row_shares_the_rail(gds_dir, tmp_path, rows):
+    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=rows)
+    _, layers = read_gds(out)
+    height, rail = um(fp.HEIGHT), um(fp.RAIL_WIDTH)
+    width = 2 * um(fp.STCELL.width + fp.RPORT.width)
+    metal = layers[MET1][0].merged()
+    well = layers[NWELL][0].merged()
+
+    for row in range(1, rows):
+        # one rail, labelled the same from both rows
+        shared = "VDD" if row % 2 else "VSS"
+        below = _rail_labels(layers, row * height - rail, row * height)
+        above = _rail_labels(layers, row * height, row * height + rail)
+        assert below == above == {shared}, (row, below, above)
+        band = kdb.Region(kdb.Box(0, row * height - rail, width, row * height + rail))
+        assert (band - metal).is_empty()
+
+        # the two rows around a VDD rail sit in one n-well
+        across = kdb.Region(kdb.Box(0, row * height - 1, width, row * height + 1))
+        if shared == "VDD":
+            assert (across - well).is_empty(), row
+        else:
+            assert (across & well).is_empty(), row
+
+
+@pytest.mark.parametrize("columns, rows", [(1, 2), (2, 1), (1, 1)])
+def test_array_under_two_by_two_refused(gds_dir, tmp_path, columns, rows):
+    with pytest.raises(LayoutError, match="at least two columns and two rows"):
+        abut.write_array(gds_dir, tmp_path / "a.gds", columns=columns, rows=rows)
+    assert not (tmp_path / "a.gds").exists()
 
 
 def test_missing_cell_fails(tmp_path):
-    with pytest.raises(LayoutError):
+    with pytest.raises(LayoutError, match="GDS not found"):
         abut.write_array(tmp_path, tmp_path / "a.gds")

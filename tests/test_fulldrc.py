@@ -5,7 +5,9 @@
 from __future__ import annotations
 
 import os
+import random
 import stat
+import struct
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,15 +18,14 @@ import pytest
 import klayout.db as kdb
 
 from irvane.layout import fulldrc
-from irvane.layout.fulldrc import (FullDrcError, ReportError, check_report, make_full_deck,
-                                   parse_report, run, write_deck)
+from irvane.layout.fulldrc import (DrcResult, FullDrcError, Report, ReportError, check_report,
+                                   make_full_deck, parse_report, run, write_deck)
+from irvane.layout.layers import MET1, NSDM, LVTN
 
 REPO = Path(__file__).resolve().parents[1]
 
-# sky130 (layer, datatype)
-MET1 = (68, 20)
-NSDM = (93, 44)
-LVTN = (125, 44)
+# GDS record type
+GDS_UNITS = 0x03
 
 
 def make_gds(path: Path, cell: str, shapes: list[tuple[tuple[int, int], tuple[float, ...]]]) -> Path:
@@ -36,6 +37,18 @@ def make_gds(path: Path, cell: str, shapes: list[tuple[tuple[int, int], tuple[fl
         top.shapes(ly.layer(layer, dtype)).insert(kdb.DBox(*box))
     ly.write(str(path))
     return path
+
+
+def gds_head(path: Path) -> bytes:
+    """Bytes of a GDS up to the end of its UNITS record."""
+    data = path.read_bytes()
+    at = 0
+    while at + 4 <= len(data):
+        size, kind = struct.unpack_from(">HB", data, at)
+        at += max(size, 4)
+        if kind == GDS_UNITS:
+            return data[:at]
+    raise ValueError(f"{path}: no UNITS record")
 
 
 def kit_deck_text() -> str:
@@ -69,6 +82,13 @@ def drc(tmp_path_factory):
         "wrong_top": make_gds(d / "wrong_top.gds", "not_the_stem", [(MET1, (0, 0, 1.0, 1.0))]),
     }
 
+    # garbled streams
+    noise = random.Random(130).randbytes(4096)
+    gds["garbage"] = d / "garbage.gds"
+    gds["garbage"].write_bytes(noise)
+    gds["header_garbage"] = d / "header_garbage.gds"
+    gds["header_garbage"].write_bytes(gds_head(gds["clean"]) + noise)
+
     def job_run(name, cell=None, timeout_s=120):
         return run(gds[name], cell or name, deck, d / "reports" / f"{name}.{timeout_s}.lyrdb",
                    timeout_s)
@@ -95,6 +115,8 @@ def drc(tmp_path_factory):
         "feol_narrow": lambda: job_run("feol_narrow"),
         "feol_limit": lambda: job_run("feol_limit"),
         "wrong_top": lambda: job_run("wrong_top", cell="wrong_top"),
+        "garbage": lambda: job_run("garbage"),
+        "header_garbage": lambda: job_run("header_garbage"),
         "timeout": lambda: job_run("clean", timeout_s=1),
         "kit": job_kit,
         "cli": job_cli,
@@ -155,6 +177,27 @@ def test_wrong_top_cell_fails(drc):
     assert res.returncode not in (None, 0)
 
 
+@pytest.mark.parametrize("name, reason", [("garbage", "Stream has unknown format"),
+                                          ("header_garbage", "Unexpected end-of-file")])
+def test_garbled_gds_fails_with_reason(drc, name, reason):
+    res = drc[name]
+    assert not res.passed
+    assert res.returncode == 1
+    assert any(p.startswith("klayout exited with code 1: ERROR: ") and reason in p
+               and str(res.gds.resolve()) in p for p in res.problems), res.problems
+    assert f"report not found: {res.report}" in res.problems
+
+
+@pytest.mark.parametrize("rule", ["lvtn.4b", "n/psdm.8"])
+def test_report_missing_one_front_end_rule_fails(drc, rule):
+    clean = parse_report(drc["clean"].report)
+    assert rule in clean.categories
+    report = Report(top_cell="clean", categories=[c for c in clean.categories if c != rule],
+                    markers={})
+    assert check_report(report, "clean") == [
+        f"FEOL rules did not run: categories missing from the report: {rule}"]
+
+
 def test_timeout_fails(drc):
     res = drc["timeout"]
     assert not res.passed
@@ -168,6 +211,7 @@ def test_cli_reports_each_cell_and_fails_on_any_marker(drc):
     assert any(line.startswith("clean: 0 marker(s), ") and line.endswith("clean") for line in lines)
     assert any(line.startswith("m1_narrow: 1 marker(s), ") and "FAIL" in line for line in lines)
     assert "  m1.1: 1" in lines
+    assert "      at m1_narrow: edge-pair: (0,0;0,2)|(0.135,2;0.135,0)" in lines
 
 
 # ------------------------------------------------------------------------------
@@ -222,6 +266,17 @@ def test_deck_with_beol_off_fails():
     text = kit_deck_text().replace("BEOL    = true", "BEOL    = false")
     with pytest.raises(FullDrcError, match="BEOL"):
         make_full_deck(text)
+
+
+def test_deck_without_verbose_is_refused(tmp_path):
+    text = kit_deck_text().replace("verbose(true)", "verbose(false)")
+    with pytest.raises(FullDrcError, match=r"verbose\(true\)"):
+        make_full_deck(text)
+    quiet = tmp_path / "quiet.lydrc"
+    quiet.write_text(write_deck(tmp_path / "full.lydrc").read_text(encoding="utf-8")
+                     .replace("verbose(true)", "verbose(false)"), encoding="utf-8")
+    with pytest.raises(FullDrcError, match=r"verbose\(true\)"):
+        fulldrc.check_deck(quiet)
 
 
 def test_pdk_root_unset_or_deck_missing_fails(tmp_path, monkeypatch):
@@ -340,16 +395,51 @@ def test_parser_counts_items_per_category(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# marker details
+# ------------------------------------------------------------------------------
+
+def test_details_show_three_places_in_full(tmp_path):
+    res = DrcResult(cell="rf_stcell", gds=tmp_path / "rf_stcell.gds",
+                    report=tmp_path / "rf_stcell.lyrdb", log=tmp_path / "rf_stcell.log",
+                    returncode=0)
+    res.markers = {
+        "n/psdm.8": [f"rf_stcell: polygon: (1.{i}05,0.17;1.{i}05,2.53;3.{i}75,2.53;3.{i}75,0.17)"
+                     for i in range(3)],
+        "m1.1": [f"rf_stcell: edge-pair: ({i}.345,0.17;{i}.345,2.53)|({i}.48,2.53;{i}.48,0.17)"
+                 for i in range(5)],
+        "lvtn.4b": ["rf_stcell/rf_rport: edge-pair: (0.5,0.6;0.5,1.6)|(0.68,1.6;0.68,0.6)"],
+    }
+    assert res.details() == [
+        "  lvtn.4b: 1",
+        "      at rf_stcell/rf_rport: edge-pair: (0.5,0.6;0.5,1.6)|(0.68,1.6;0.68,0.6)",
+        "  m1.1: 5",
+        "      at rf_stcell: edge-pair: (0.345,0.17;0.345,2.53)|(0.48,2.53;0.48,0.17)",
+        "      at rf_stcell: edge-pair: (1.345,0.17;1.345,2.53)|(1.48,2.53;1.48,0.17)",
+        "      at rf_stcell: edge-pair: (2.345,0.17;2.345,2.53)|(2.48,2.53;2.48,0.17)",
+        "      ... 2 more",
+        "  n/psdm.8: 3",
+        "      at rf_stcell: polygon: (1.005,0.17;1.005,2.53;3.075,2.53;3.075,0.17)",
+        "      at rf_stcell: polygon: (1.105,0.17;1.105,2.53;3.175,2.53;3.175,0.17)",
+        "      at rf_stcell: polygon: (1.205,0.17;1.205,2.53;3.275,2.53;3.275,0.17)",
+    ]
+
+
+# ------------------------------------------------------------------------------
 # stand-in klayout
 # ------------------------------------------------------------------------------
 
+# what the kit deck logs with verbose(true)
+SECTIONS_LOG = "DRC section\nFEOL section\nBEOL section\nFEOL section\nOFFGRID-ANGLES section"
+
+
 @pytest.fixture
 def fake_klayout(tmp_path, monkeypatch):
-    """A klayout that copies $FAKE_REPORT and exits with $FAKE_RC or $FAKE_SIGNAL."""
+    """A klayout that logs $FAKE_LOG, copies $FAKE_REPORT, exits with $FAKE_RC or $FAKE_SIGNAL."""
     exe = tmp_path / "fake-klayout"
     exe.write_text(
         "#!/bin/sh\n"
         "for a in \"$@\"; do case \"$a\" in report=*) rep=\"${a#report=}\";; esac; done\n"
+        "printf '%s\\n' \"$FAKE_LOG\"\n"
         "[ -n \"$FAKE_REPORT\" ] && cp \"$FAKE_REPORT\" \"$rep\"\n"
         "[ -n \"$FAKE_SIGNAL\" ] && kill -\"$FAKE_SIGNAL\" $$\n"
         "echo 'ERROR: fake failure' >&2\n"
@@ -360,7 +450,9 @@ def fake_klayout(tmp_path, monkeypatch):
     return gds
 
 
-def _fake_run(tmp_path, deck, gds, monkeypatch, report_text=None, rc=0, signal=None):
+def _fake_run(tmp_path, deck, gds, monkeypatch, report_text=None, rc=0, signal=None,
+              log_text=SECTIONS_LOG):
+    monkeypatch.setenv("FAKE_LOG", log_text)
     if report_text is not None:
         src = tmp_path / "src.lyrdb"
         src.write_text(report_text)
@@ -378,6 +470,28 @@ def _fake_run(tmp_path, deck, gds, monkeypatch, report_text=None, rc=0, signal=N
 def test_run_accepts_complete_clean_report(tmp_path, deck, fake_klayout, monkeypatch):
     res = _fake_run(tmp_path, deck, fake_klayout, monkeypatch, report_xml())
     assert res.passed, res.problems
+
+
+def test_run_fails_when_log_misses_front_end(tmp_path, deck, fake_klayout, monkeypatch):
+    log_text = SECTIONS_LOG.replace("FEOL section\n", "")
+    res = _fake_run(tmp_path, deck, fake_klayout, monkeypatch, report_xml(), log_text=log_text)
+    assert not res.passed
+    assert res.problems == [f"log {res.log} never entered: FEOL section"]
+
+
+def test_run_fails_when_log_names_no_section(tmp_path, deck, fake_klayout, monkeypatch):
+    res = _fake_run(tmp_path, deck, fake_klayout, monkeypatch, report_xml(), log_text="")
+    assert not res.passed
+    assert res.problems == [f"log {res.log} never entered: DRC section, FEOL section, "
+                            "BEOL section, OFFGRID-ANGLES section"]
+
+
+def test_missing_or_unreadable_log_fails(tmp_path):
+    absent = tmp_path / "absent.log"
+    problems = fulldrc._check_log(absent)
+    assert len(problems) == 1 and problems[0].startswith(f"log cannot be read: {absent}: ")
+    problems = fulldrc._check_log(tmp_path)
+    assert len(problems) == 1 and problems[0].startswith(f"log cannot be read: {tmp_path}: ")
 
 
 def test_run_fails_on_missing_garbled_or_empty_report(tmp_path, deck, fake_klayout, monkeypatch):

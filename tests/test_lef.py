@@ -2,6 +2,7 @@
 # test_lef.py: LEF abstracts written from the finished GDS
 # ------------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 
@@ -10,11 +11,10 @@ import pytest
 from conftest import ROOT
 from irvane.layout import lef as lefmod
 from irvane.layout.lef import LefError, make_lef, write_lef
+from irvane.layout.layers import (DIFF, LI, LI_PIN, MET1, MET1_PIN, MET2, MET2_PIN, MET3, MET4,
+                                  MET4_PIN, MET5, NWELL, POLY, VIA3, VIA4)
+from irvane.layout.layers import BOUNDARY as BND
 from irvane.layout.postprocess import finish
-
-LI, LI_PIN, MET1, MET1_PIN = (67, 20), (67, 16), (68, 20), (68, 16)
-MET2, MET2_PIN, MET3, MET3_PIN = (69, 20), (69, 16), (70, 20), (70, 16)
-POLY, DIFF, NWELL, BND = (66, 20), (65, 20), (64, 20), (235, 4)
 
 PINS = [("Q", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"),
         ("VSS", "INOUT", "GROUND"), ("D", "INPUT", "SIGNAL")]
@@ -256,7 +256,7 @@ def test_stray_label_on_any_layer_fails(gds):
 
 def test_pin_label_off_pin_layer_fails(gds):
     with pytest.raises(LefError, match="label 'Q' on 67/5 .* not on a pin layer"):
-        make_lef(good(gds, texts=[((67, 5), "Q", (0.35, 0.9))]), "cell", PINS)
+        make_lef(good(gds, texts=[((LI[0], 5), "Q", (0.35, 0.9))]), "cell", PINS)
 
 
 def test_label_without_pin_shape_fails(gds):
@@ -300,13 +300,45 @@ def test_missing_boundary_fails(gds):
         make_lef(good(gds, drop_boxes=[(BND, (0, 0, 2.0, 3.0))]), "cell", PINS)
 
 
+@pytest.mark.parametrize("boundary", [
+    [(0, 0), (2.0, 0), (2.0, 1.5), (1.0, 1.5), (1.0, 3.0), (0, 3.0)],   # an L
+    [(0, 0), (2.0, 0), (2.0, 3.0), (0, 2.9)],                           # one slanted side
+])
+def test_boundary_not_one_rectangle_fails(gds, boundary):
+    raw = good(gds, drop_boxes=[(BND, (0, 0, 2.0, 3.0))], polygons=[(BND, boundary)])
+    with pytest.raises(LefError, match="boundary on 235/4 is not one rectangle"):
+        make_lef(raw, "cell", PINS)
+
+
+def test_boundary_in_two_pieces_fails(gds):
+    raw = good(gds, drop_boxes=[(BND, (0, 0, 2.0, 3.0))],
+               boxes=[(BND, (0, 0, 2.0, 1.4)), (BND, (0, 1.5, 2.0, 3.0))])
+    with pytest.raises(LefError, match="not one rectangle"):
+        make_lef(raw, "cell", PINS)
+
+
+@pytest.mark.parametrize("layer, name, at", [(MET1, "met1 (68/20)", (1.3, 0.5)),
+                                             (LI, "li1 (67/20)", (0.2, 1.8)),
+                                             (MET2_PIN, "met2 pin (69/16)", (0.2, 2.2))])
+def test_non_manhattan_metal_fails(gds, layer, name, at):
+    # a 45 degree jog in clear space, on drawn met2 in the pin case
+    ox, oy = at
+    jog = [(0, 0), (0.3, 0), (0.5, 0.2), (0.5, 0.35), (0.35, 0.35), (0.15, 0.15), (0, 0.15)]
+    boxes = [(MET2, (0.1, 2.1, 0.8, 2.65))] if layer == MET2_PIN else []
+    raw = good(gds, boxes=boxes, polygons=[(layer, [(ox + x, oy + y) for x, y in jog])])
+    with pytest.raises(LefError, match=rf"cell: {re.escape(name)}: non-Manhattan edge") as caught:
+        make_lef(raw, "cell", PINS)
+    corner = f"({ox + 0.3:.3f}, {oy:.3f})"
+    assert corner in str(caught.value) or f"({ox + 0.15:.3f}, {oy + 0.15:.3f})" in str(caught.value)
+
+
 def test_boundary_off_origin_fails(gds):
     raw = good(gds, drop_boxes=[(BND, (0, 0, 2.0, 3.0))], boxes=[(BND, (-0.5, 0, 2.0, 3.0))])
     with pytest.raises(LefError, match="not at the origin"):
         make_lef(raw, "cell", PINS)
 
 
-@pytest.mark.parametrize("lp", [(71, 20), (71, 16), (72, 20), (70, 44), (71, 44)])
+@pytest.mark.parametrize("lp", [MET4, MET4_PIN, MET5, VIA3, VIA4])
 def test_metal_above_met3_fails(gds, lp):
     with pytest.raises(LefError, match=rf"shapes on {lp[0]}/{lp[1]}, above met3"):
         make_lef(good(gds, boxes=[(lp, (0.5, 0.5, 1.0, 1.0))]), "cell", PINS)

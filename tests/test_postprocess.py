@@ -2,6 +2,7 @@
 # test_postprocess.py: finishing of the raw PDKMaster GDS
 # ------------------------------------------------------------------------------
 
+import struct
 import subprocess
 import sys
 
@@ -10,11 +11,10 @@ import pytest
 
 from conftest import ROOT, box_region, read_gds, region, same, um
 from irvane.layout import postprocess as pp
+from irvane.layout.layers import (DIFF, LI, LI_PIN, LICON, LVTN, MCON, MET1, MET1_PIN, MET2,
+                                  MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP)
+from irvane.layout.layers import BOUNDARY as BND
 from irvane.layout.postprocess import PostprocessError, finish
-
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
-LI, LI_PIN, MET1, MET1_PIN = (67, 20), (67, 16), (68, 20), (68, 16)
-NSDM, PSDM, LVTN, NWELL, NPC, BND = (93, 44), (94, 20), (125, 44), (64, 20), (95, 20), (235, 4)
 
 BOUNDARY = (0, 0, 3, 4)
 
@@ -185,10 +185,18 @@ def test_npc_offset_contacts_leave_no_sliver(gds, tmp_path, gap_x, shift_y):
 
 def test_npc_notch_filled(gds, tmp_path):
     # contacts in an L around a notch under 0.27
-    boxes = poly_contact(0.6, 1.0) + poly_contact(0.97, 1.0) + poly_contact(0.6, 1.37) \
-        + poly_contact(1.2, 1.6)
-    _, layers = run(gds, tmp_path, boxes=boxes)
-    assert drc_clean(region(layers, NPC), 0.27, 0.27)
+    centres = [(0.6, 1.0), (0.97, 1.0), (0.6, 1.37), (1.2, 1.6)]
+    boxes = [b for x, y in centres for b in poly_contact(x, y)]
+    report, layers = run(gds, tmp_path, boxes=boxes)
+    npc = region(layers, NPC)
+    assert report.poly_contacts == 4
+    for x, y in centres:
+        assert (box_region((x - 0.185, y - 0.185, x + 0.185, y + 0.185)) - npc).is_empty()
+
+    # the 0.23 um gaps to the fourth contact are bridged into one shape
+    assert npc.count() == 1
+    assert (box_region((0.785, 1.185, 1.015, 1.415)) - npc).is_empty()
+    assert drc_clean(npc, 0.27, 0.27)
 
 
 @pytest.mark.parametrize("gap, fails", [(0.085, True), (0.09, False)])
@@ -230,6 +238,32 @@ def test_regular_gate_gets_no_lvtn(gds, tmp_path):
     report, layers = run(gds, tmp_path, boxes=boxes)
     assert LVTN not in layers
     assert report.lvt_gates == 0
+
+
+# pfet_01v8 as PDKMaster draws it (w 0.42, l 0.15), in its own n-well
+PFET_DIFF  = (0.675, 2.79, 1.325, 3.21)
+PFET_POLY  = (0.925, 2.66, 1.075, 3.34)
+PFET_GATE  = (0.925, 2.79, 1.075, 3.21)
+PFET_PSDM  = (0.55, 2.665, 1.45, 3.335)
+PFET_NWELL = (0.3, 2.3, 1.7, 3.7)
+
+
+@pytest.mark.parametrize("marks", [(PSDM, NWELL), (PSDM,), (NWELL,)])
+def test_pfet_under_lvtn_fails(gds, tmp_path, marks):
+    shapes = {PSDM: PFET_PSDM, NWELL: PFET_NWELL}
+    boxes = [(DIFF, PFET_DIFF), (POLY, PFET_POLY), (LVTN, (0.7, 2.6, 1.3, 3.4))]
+    boxes += [(layer, shapes[layer]) for layer in marks]
+    with pytest.raises(PostprocessError, match=r"pfet gate\(s\) under lvtn.*\(0\.925, 2\.790"):
+        run(gds, tmp_path, boxes=boxes)
+
+
+def test_pfet_beside_lvtn_passes(gds, tmp_path):
+    # lvtn one grid step clear of the gate
+    boxes = [(DIFF, PFET_DIFF), (POLY, PFET_POLY), (PSDM, PFET_PSDM), (NWELL, PFET_NWELL),
+             (LVTN, (1.08, 2.6, 1.5, 3.4))]
+    report, layers = run(gds, tmp_path, boxes=boxes)
+    assert report.lvt_gates == 0
+    assert same(region(layers, LVTN), box_region((1.08, 2.6, 1.5, 3.4)))
 
 
 def test_lvtn_growth_over_regular_gate_fails(gds, tmp_path):
@@ -277,18 +311,18 @@ def test_other_layers_labels_and_pins_untouched(gds, tmp_path):
         (NWELL, (0.2, 2.2, 1.8, 3.8)), (PSDM, (0.5, 2.5, 1.5, 3.5)),
         (LI, (0.1, 0.1, 0.5, 3.0)), (LI_PIN, (0.1, 0.1, 0.5, 0.6)),
         (MET1, (2.0, 0.0, 3.0, 4.0)), (MET1_PIN, (2.0, 0.0, 3.0, 0.5)),
-        ((69, 20), (2.5, 1, 2.9, 2)), ((70, 20), (0.1, 3.5, 2.9, 3.9)),
-        ((67, 44), (0.2, 0.2, 0.37, 0.37)),
+        (MET2, (2.5, 1, 2.9, 2)), (MET3, (0.1, 3.5, 2.9, 3.9)),
+        (MCON, (0.2, 0.2, 0.37, 0.37)),
     ]
     texts = [(LI_PIN, "Q", (0.3, 0.35)), (MET1_PIN, "VDD", (2.5, 0.25))]
     _, layers = run(gds, tmp_path, boxes=boxes, texts=texts)
-    for lp in (NWELL, PSDM, NSDM, LI, LI_PIN, MET1, MET1_PIN, (69, 20), (70, 20), (67, 44)):
+    for lp in (NWELL, PSDM, NSDM, LI, LI_PIN, MET1, MET1_PIN, MET2, MET3, MCON):
         want = box_region(*[b for l, b in boxes if l == lp])
         assert same(region(layers, lp), want), lp
     assert layers[LI_PIN][1] == [("Q", 300, 350)]
     assert layers[MET1_PIN][1] == [("VDD", 2500, 250)]
     assert set(layers) == {DIFF, POLY, NSDM, LVTN, NWELL, PSDM, LI, LI_PIN, MET1, MET1_PIN,
-                           (69, 20), (70, 20), (67, 44), BND}
+                           MET2, MET3, MCON, BND}
 
 
 def test_labels_on_rewritten_layers_kept(gds, tmp_path):
@@ -304,7 +338,7 @@ def test_labels_on_rewritten_layers_kept(gds, tmp_path):
 def test_hierarchy_flattened_to_named_cell(gds, tmp_path):
     raw = gds(cell="cell", boxes=[(POLY, (1.0, 1.0, 1.15, 2.0))],
               children=[("sub", [(DIFF, (0.1, 0.1, 0.6, 0.6)), (MET1, (0, 0, 0.5, 0.2))],
-                         [((68, 16), "A", (0.2, 0.1))], (1.5, 1.5))],
+                         [(MET1_PIN, "A", (0.2, 0.1))], (1.5, 1.5))],
               extra_top=True)
     out = tmp_path / "out.gds"
     finish(raw, out, "cell", BOUNDARY)
@@ -314,7 +348,21 @@ def test_hierarchy_flattened_to_named_cell(gds, tmp_path):
     _, layers = read_gds(out)
     assert same(region(layers, TAP), box_region((1.6, 1.6, 2.1, 2.1)))  # moved, placed
     assert same(region(layers, MET1), box_region((1.5, 1.5, 2.0, 1.7)))
-    assert layers[(68, 16)][1] == [("A", 1700, 1600)]
+    assert layers[MET1_PIN][1] == [("A", 1700, 1600)]
+
+
+def gds_dates(path):
+    """The twelve date words of every BGNLIB and BGNSTR record."""
+    data = path.read_bytes()
+    dates, at = [], 0
+    while at + 4 <= len(data):
+        length, record = struct.unpack(">HB", data[at:at + 3])
+        if length < 4:
+            break
+        if record in (0x01, 0x05):
+            dates.append(struct.unpack(">12h", data[at + 4:at + 28]))
+        at += length
+    return dates
 
 
 def test_finished_gds_is_reproducible(gds, tmp_path):
@@ -322,6 +370,10 @@ def test_finished_gds_is_reproducible(gds, tmp_path):
     finish(raw, tmp_path / "a.gds", "cell", BOUNDARY)
     finish(raw, tmp_path / "b.gds", "cell", BOUNDARY)
     assert (tmp_path / "a.gds").read_bytes() == (tmp_path / "b.gds").read_bytes()
+
+    # Two writes within one second agree even with dates on, so the dates are read.
+    assert gds_dates(raw)[0] != (0,) * 12
+    assert gds_dates(tmp_path / "a.gds") == [(0,) * 12] * 2
 
 
 # ------------------------------------------------------------------------------
@@ -453,5 +505,5 @@ def test_real_pdkmaster_export(real_export, tmp_path):
     assert (gates - lvt).overlapping(region(layers, LVTN)).is_empty()  # the pfet stays
     assert same(region(layers, BND), box_region(BOUNDARY))
     assert layers[LI_PIN][1] == [("A", 1000, 2000)]
-    for lp in (NWELL, NSDM, PSDM, LI, LI_PIN, (67, 44)):
+    for lp in (NWELL, NSDM, PSDM, LI, LI_PIN, MCON):
         assert same(region(layers, lp), region(before, lp)), lp

@@ -27,6 +27,11 @@ FEOL_ON_LINE  = "FEOL    = true # front-end-of-line checks (switched on by irvan
 SOURCE_KIT_LINE = "source($input)"
 SOURCE_TOP_LINE = "source($input, $top_cell)"
 
+# The kit deck sets verbose(true) and calls info() at the head of each section. The
+# copy keeps both, because the log is where a run shows the sections it entered.
+VERBOSE_LINE = "verbose(true)"
+LOG_SECTIONS = ("DRC section", "FEOL section", "BEOL section", "OFFGRID-ANGLES section")
+
 # The kit asks for threads(4), lowered to 2 because the CI machine has 2 cores.
 DEFAULT_THREADS   = 2
 DEFAULT_TIMEOUT_S = 600
@@ -48,6 +53,7 @@ GROUP_SENTINELS: dict[str, tuple[str, ...]] = {
 _ASSIGN_RE = {name: re.compile(rf"^\s*{name}\s*=") for name in ("FEOL", "BEOL", "OFFGRID")}
 _ON_RE = {name: re.compile(rf"^\s*{name}\s*=\s*true\b") for name in ("FEOL", "BEOL", "OFFGRID")}
 _THREADS_RE = re.compile(r"^threads\(\s*\d+\s*\)\s*$")
+_VERBOSE_RE = re.compile(r"^\s*verbose\s*\(")
 
 
 class FullDrcError(RuntimeError):
@@ -76,6 +82,10 @@ def kit_deck_path() -> Path:
 
 def _assignments(lines: list[str], name: str) -> list[int]:
     return [i for i, line in enumerate(lines) if _ASSIGN_RE[name].match(line)]
+
+
+def _verbose_on(lines: list[str]) -> bool:
+    return [line.strip() for line in lines if _VERBOSE_RE.match(line)] == [VERBOSE_LINE]
 
 
 def make_full_deck(text: str, threads: int | None = DEFAULT_THREADS) -> str:
@@ -109,6 +119,12 @@ def make_full_deck(text: str, threads: int | None = DEFAULT_THREADS) -> str:
                 f"{name} is not switched on exactly once in the kit deck "
                 f"(assignments on lines {[i + 1 for i in at]}): the kit changed")
     lines[feol_at[0]] = FEOL_ON_LINE
+
+    # section log
+    if not _verbose_on(lines):
+        raise FullDrcError(
+            f"the kit deck does not set {VERBOSE_LINE} exactly once: the kit changed, "
+            "and the run log could not show which rule sections ran")
 
     # top cell by name
     source_at = [i for i, line in enumerate(lines) if line.strip() == SOURCE_KIT_LINE]
@@ -159,6 +175,9 @@ def check_deck(deck_path: Path) -> None:
     if not any(line.strip() == SOURCE_TOP_LINE for line in lines):
         raise FullDrcError(f"{deck_path}: deck does not take $top_cell; "
                            "use a copy made by write_deck")
+    if not _verbose_on(lines):
+        raise FullDrcError(f"{deck_path}: deck does not set {VERBOSE_LINE} exactly once, "
+                           "so its log cannot show the sections run; use a copy made by write_deck")
 
 
 # ------------------------------------------------------------------------------
@@ -364,16 +383,15 @@ def _last_error(log: Path) -> str:
 
 
 def _check_log(log: Path) -> list[str]:
-    """With the kit's verbose(true), the log names each section it entered."""
+    """Problems unless the log names every section of the deck."""
     try:
         text = log.read_text(encoding="utf-8", errors="replace")
-    except OSError:
-        return []
-    # With verbose off the log names no section, and the report alone decides.
-    if "DRC section" not in text:
-        return []
-    missing = [s for s in ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
-               if s not in text]
+    except OSError as exc:
+        return [f"log cannot be read: {log}: {exc}"]
+    # A log with no section line at all is refused as well. check_deck has already
+    # seen verbose(true), and a silent log means the deck did not run as written.
+    lines = {line.strip() for line in text.splitlines()}
+    missing = [s for s in LOG_SECTIONS if s not in lines]
     return [f"log {log} never entered: {', '.join(missing)}"] if missing else []
 
 

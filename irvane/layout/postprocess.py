@@ -13,20 +13,12 @@ from typing import Iterable, List, Optional, Sequence, Tuple
 
 import klayout.db as kdb
 
+from .layers import BOUNDARY, DIFF, LICON, LVTN, NPC, NWELL, POLY, PSDM, TAP
+
 __all__ = [
     "LayoutError", "PostprocessError", "FinishReport", "finish", "load_cell",
     "shapes_outside", "main",
-    "DIFF", "TAP", "POLY", "LICON", "LVTN", "NPC", "BOUNDARY",
 ]
-
-# sky130A layers
-DIFF     = (65, 20)
-TAP      = (65, 44)
-POLY     = (66, 20)
-LICON    = (66, 44)
-LVTN     = (125, 44)
-NPC      = (95, 20)
-BOUNDARY = (235, 4)
 
 # rules, um
 NPC_ENCLOSURE       = Decimal("0.1")     # licon.15, npc around a poly licon
@@ -326,6 +318,13 @@ def finish(raw_path, out_path, cell_name: str,
     # encloses a gate by only 0.125 um along its width.
     gates = kept & poly
     lvtn = region_of(cell, layout, LVTN).merged()
+    p_gates = gates.overlapping(region_of(cell, layout, NWELL) + region_of(cell, layout, PSDM))
+    lvt_p_gates = p_gates.overlapping(lvtn)
+    if not lvt_p_gates.is_empty():
+        where = ", ".join(_points(p.bbox(), dbu) for p in lvt_p_gates.each())
+        raise PostprocessError(
+            f"{cell_name}: pfet gate(s) under lvtn, which would make pfet_01v8_lvt: {where}"
+        )
     lvt_gates = gates.overlapping(lvtn)
     if not lvt_gates.is_empty():
         enc = um_to_dbu(LVTN_GATE_ENCLOSURE, dbu, "lvtn enclosure", PostprocessError)

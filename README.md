@@ -4,7 +4,7 @@
 
 The rf8x8 is an 8-word by 8-bit register file for SKY130 with one write port and one read port, built to keep working with the supply near 0.40 V. Every bit is a latch of two cross-coupled Schmitt-trigger inverters (rf_stcell) with a decoupled three-state read port (rf_rport) beside it, so a read never loads the storage nodes. The leaf cells are custom blocks that are pitch-matched and tiled by abutment into one slice. Only two devices are used, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, both at L = 0.15 um.
 
-This revision holds the storage cell and the read port with every view that sign-off reads: layout, schematic, LEF and a behavioural Verilog model. The word-line driver, write driver, output latch, control block and the tiled slice follow, and are listed in signoff/pending until they exist.
+This revision holds the storage cell and the read port with every view that sign-off reads: layout, schematic, LEF and a behavioural Verilog model. The word-line driver, write driver, output latch, address latches, clock gates and the tiled slice follow, and are listed in signoff/pending until they exist.
 
 ## 2. Leaf cells
 

@@ -66,15 +66,15 @@ The kit's KLayout deck, sky130A.lydrc, is shipped with its front-end switch off,
 
 ## 5. CI time
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 2d0eff7 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 4864d27 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, abutment array, deck copy) | 52 s |
-| pytest (145 tests) | 65 s |
-| full KLayout deck on rf_stcell, rf_rport and the abutment array | 29 s |
-| `signoff run signoff/rf8x8.toml` | 10 s |
-| whole run | 157 s |
+| `make` (Python environment, layouts, LEF, abutment array, deck copy) | 44 s |
+| pytest (184 tests) | 52 s |
+| full KLayout deck on rf_stcell, rf_rport and the abutment array | 20 s |
+| `signoff run signoff/rf8x8.toml` | 6 s |
+| whole run | 122 s |
 
 ## 6. Status
 

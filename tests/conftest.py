@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import struct
 import sys
 
 import pytest
@@ -70,6 +71,18 @@ def read_gds(path):
             continue
         out[(info.layer, info.datatype)] = (region, sorted(texts))
     return cell.name, out
+
+
+def gds_records(path):
+    """(record type, payload, end offset) of every record of a GDSII stream."""
+    data = open(path, "rb").read()
+    at = 0
+    while at + 4 <= len(data):
+        length, kind = struct.unpack_from(">HB", data, at)
+        if length < 4:
+            return
+        yield kind, data[at + 4:at + length], at + length
+        at += length
 
 
 def region(layers, lp):

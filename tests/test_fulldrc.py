@@ -7,7 +7,6 @@ from __future__ import annotations
 import os
 import random
 import stat
-import struct
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,7 @@ import pytest
 
 import klayout.db as kdb
 
+from conftest import gds_records
 from irvane.layout import fulldrc
 from irvane.layout.fulldrc import (DrcResult, FullDrcError, Report, ReportError, check_report,
                                    make_full_deck, parse_report, run, write_deck)
@@ -41,13 +41,9 @@ def make_gds(path: Path, cell: str, shapes: list[tuple[tuple[int, int], tuple[fl
 
 def gds_head(path: Path) -> bytes:
     """Bytes of a GDS up to the end of its UNITS record."""
-    data = path.read_bytes()
-    at = 0
-    while at + 4 <= len(data):
-        size, kind = struct.unpack_from(">HB", data, at)
-        at += max(size, 4)
+    for kind, _, end in gds_records(path):
         if kind == GDS_UNITS:
-            return data[:at]
+            return path.read_bytes()[:end]
     raise ValueError(f"{path}: no UNITS record")
 
 

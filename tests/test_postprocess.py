@@ -9,7 +9,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, box_region, read_gds, region, same, um
+from conftest import ROOT, box_region, gds_records, read_gds, region, same, um
 from irvane.layout import postprocess as pp
 from irvane.layout.layers import (DIFF, LI, LI_PIN, LICON, LVTN, MCON, MET1, MET1_PIN, MET2,
                                   MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP)
@@ -353,16 +353,8 @@ def test_hierarchy_flattened_to_named_cell(gds, tmp_path):
 
 def gds_dates(path):
     """The twelve date words of every BGNLIB and BGNSTR record."""
-    data = path.read_bytes()
-    dates, at = [], 0
-    while at + 4 <= len(data):
-        length, record = struct.unpack(">HB", data[at:at + 3])
-        if length < 4:
-            break
-        if record in (0x01, 0x05):
-            dates.append(struct.unpack(">12h", data[at + 4:at + 28]))
-        at += length
-    return dates
+    return [struct.unpack_from(">12h", payload) for kind, payload, _ in gds_records(path)
+            if kind in (0x01, 0x05)]
 
 
 def test_finished_gds_is_reproducible(gds, tmp_path):

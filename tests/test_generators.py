@@ -7,10 +7,10 @@ import math
 import klayout.db as kdb
 import pytest
 
-from conftest import read_gds, um
+from conftest import build_gds, read_gds, um
 
 from irvane.layout import floorplan as fp
-from irvane.layout.layers import LI, MET1, MET2, MET3, NWELL, PIN
+from irvane.layout.layers import LI, MET1, MET1_PIN, MET2, MET3, NWELL, PIN
 
 ROUTING = (LI, MET1, MET2, MET3)
 HUGE = 10 ** 6
@@ -26,14 +26,14 @@ def _drawn(layers, layer):
     return layers[layer][0].merged() if layer in layers else kdb.Region()
 
 
-def _net_of(layers, layer, piece):
-    """Label of the pin shape under a piece of drawn metal, or None."""
+def _net_of(layers, layer, metal):
+    """Label of the pin shape on a region of drawn metal, or None."""
     pin_layer = (layer[0], PIN)
     if pin_layer not in layers:
         return None
     pins, texts = layers[pin_layer]
     names = set()
-    for shape in pins.merged().overlapping(kdb.Region(piece)).each():
+    for shape in pins.merged().overlapping(metal).each():
         names |= {text for text, x, y in texts if shape.inside(kdb.Point(x, y))}
     assert len(names) <= 1, names
     return names.pop() if names else None
@@ -48,14 +48,16 @@ def edge_profile(layers, record, side):
         "bottom": kdb.Box(-HUGE, 0, HUGE, 1),
         "top":    kdb.Box(-HUGE, height - 1, HUGE, height),
     }
+    strip = kdb.Region(strips[side])
     profile = {}
     for layer in ROUTING:
         metal = _drawn(layers, layer)
         pieces = []
-        for touching in metal.interacting(kdb.Region(strips[side])).each():
-            box = (kdb.Region(touching) & kdb.Region(strips[side])).bbox()
+        for piece in (metal & strip).merged().each():
+            box = piece.bbox()
             low, high = (box.bottom, box.top) if side in ("left", "right") else (box.left, box.right)
-            pieces.append((low, high, _net_of(layers, layer, touching)))
+            owner = metal.interacting(kdb.Region(piece))
+            pieces.append((low, high, _net_of(layers, layer, owner)))
         profile[layer] = sorted(pieces)
     return profile
 
@@ -196,3 +198,14 @@ def test_edge_faults_on_a_short_and_a_notch():
     assert edge_faults(good, short) and edge_faults(short, good)
     assert edge_faults(good, notch) and edge_faults(notch, good)
     assert edge_faults(good, loose) and edge_faults(loose, good)
+
+
+def test_edge_profile_splits_a_shape_that_meets_the_edge_twice(tmp_path):
+    # a met1 U open to the right edge, its arms 0.23 apart
+    u = [(2.0, 1.0), (3.0, 1.0), (3.0, 1.23), (2.23, 1.23), (2.23, 1.46), (3.0, 1.46),
+         (3.0, 1.69), (2.0, 1.69)]
+    path = build_gds(tmp_path / "u.gds", "u", boxes=[(MET1_PIN, (2.0, 1.0, 2.23, 1.69))],
+                     texts=[(MET1_PIN, "QB", (2.1, 1.3))], polygons=[(MET1, u)])
+    _, layers = read_gds(path)
+    profile = edge_profile(layers, fp.Cell("u", 3.0, ()), "right")
+    assert profile[MET1] == [(1000, 1230, "QB"), (1460, 1690, "QB")]

@@ -243,7 +243,6 @@ def test_regular_gate_gets_no_lvtn(gds, tmp_path):
 # pfet_01v8 as PDKMaster draws it (w 0.42, l 0.15), in its own n-well
 PFET_DIFF  = (0.675, 2.79, 1.325, 3.21)
 PFET_POLY  = (0.925, 2.66, 1.075, 3.34)
-PFET_GATE  = (0.925, 2.79, 1.075, 3.21)
 PFET_PSDM  = (0.55, 2.665, 1.45, 3.335)
 PFET_NWELL = (0.3, 2.3, 1.7, 3.7)
 

@@ -9,13 +9,14 @@ from pathlib import Path
 
 from . import draw, floorplan, lef, postprocess, rport, stcell
 
-GENERATORS = {module.CELL.name: module.draw for module in (stcell, rport)}
+GENERATORS = {module.CELL.name: module for module in (stcell, rport)}
 
 
 def build(name, out_dir):
-    record = floorplan.CELLS[name]
+    generator = GENERATORS[name]
+    record = generator.CELL
     library = draw.new_library(name)
-    GENERATORS[name](library)
+    generator.draw(library)
 
     raw = out_dir / "raw" / f"{name}.gds"
     gds = out_dir / "gds" / f"{name}.gds"

@@ -34,8 +34,6 @@ STCELL = Cell("rf_stcell", 4.92,
 RPORT  = Cell("rf_rport", 3.81,
               _signals("INPUT", "QB", "RWL", "RWLB") + _signals("OUTPUT", "RBL") + SUPPLIES)
 
-CELLS = {cell.name: cell for cell in (STCELL, RPORT)}
-
 # one bit of a row, left to right
 BIT = (STCELL, RPORT)
 

@@ -295,6 +295,7 @@ def finish(raw_path, out_path, cell_name: str,
     tap = (region_of(cell, layout, TAP) + moved).merged()
     _replace_layer(layout, cell, DIFF, kept)
     _replace_layer(layout, cell, TAP, tap)
+    gates = kept & poly
 
     # npc over poly contacts
     # npc is grown around every poly licon, because the export writes none.
@@ -310,13 +311,12 @@ def finish(raw_path, out_path, cell_name: str,
             um_to_dbu(NPC_WIDTH, dbu, "npc width", PostprocessError),
             grid, "npc",
         )
-        _check_npc_gates(npc, kept & poly, dbu, cell_name)
+        _check_npc_gates(npc, gates, dbu, cell_name)
         _replace_layer(layout, cell, NPC, npc)
 
     # lvtn over lvt gates
     # The lvtn is grown to 0.18 um around every lvt gate, because the export
     # encloses a gate by only 0.125 um along its width.
-    gates = kept & poly
     lvtn = region_of(cell, layout, LVTN).merged()
     p_gates = gates.overlapping(region_of(cell, layout, NWELL) + region_of(cell, layout, PSDM))
     lvt_p_gates = p_gates.overlapping(lvtn)

@@ -6,16 +6,24 @@ PYTHON_SYSTEM ?= python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
 CELLS         := rf_stcell rf_rport
+CORNERS       := tt ss
 
-GDS      := $(CELLS:%=build/gds/%.gds)
-LEF      := $(CELLS:%=build/lef/%.lef)
-DECK     := build/drc/sky130A_full.lydrc
-ABUT     := build/abut/rf_abut.gds
-SOURCES  := $(wildcard irvane/layout/*.py)
+# one thread for every ngspice and numpy process
+export OMP_NUM_THREADS := 1
 
-.PHONY: all venv views fulldrc pytest signoff test clean
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY   := $(CORNERS:%=build/lib/rf8x8_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+DECK      := build/drc/sky130A_full.lydrc
+ABUT      := build/abut/rf_abut.gds
+SOURCES   := $(wildcard irvane/layout/*.py)
+CHAR      := $(wildcard irvane/char/*.py)
 
-all: views $(DECK)
+.PHONY: all venv views timing fulldrc pytest signoff test commit-views clean
+
+all: views timing $(DECK)
 
 # ------------------------------------------------------------------------------
 # python environment
@@ -41,6 +49,31 @@ $(GDS) $(LEF) &: $(VENV)/.done $(SOURCES)
 $(ABUT): $(GDS)
 	$(PYTHON) -m irvane.layout.abut --gds-dir build/gds -o $@
 
+# ------------------------------------------------------------------------------
+# extraction, Liberty and Verilog
+# ------------------------------------------------------------------------------
+
+timing: $(LIBERTY) $(VERILOG)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) signoff/rf8x8.toml
+	signoff extract signoff/rf8x8.toml $(CELLS)
+
+# one ngspice process per cell and corner, two at a time
+$(LIBERTY) &: $(EXTRACTED) $(CHAR) $(VENV)/.done
+	$(PYTHON) -m irvane.char.run --workers 2 --runs build/char --out build/lib
+
+# specify blocks come from the committed Liberty, so the models change only with it
+build/verilog/%.v: lib/rf8x8_tt.lib lib/rf8x8_ss.lib irvane/char/models/%.v $(CHAR) $(VENV)/.done
+	$(PYTHON) -m irvane.char.verilog --typ lib/rf8x8_tt.lib --max lib/rf8x8_ss.lib \
+	    --models irvane/char/models --out build/verilog $*
+
+# copy the rebuilt views over the committed ones, after a change that moves them
+commit-views: $(LEF) $(LIBERTY)
+	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	$(MAKE) --no-print-directory $(VERILOG)
+	cp $(VERILOG) cells/
+
 # the kit deck with its front-end rules switched on, a run-time copy only
 $(DECK): $(VENV)/.done irvane/layout/fulldrc.py
 	$(PYTHON) -m irvane.layout.fulldrc --deck $@ --write-deck
@@ -55,7 +88,7 @@ fulldrc: $(GDS) $(ABUT) $(DECK)
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS) $(LEF)
+signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
 	signoff run signoff/rf8x8.toml
 
 # each step prints its own run time
@@ -67,4 +100,5 @@ test: all
 	done
 
 clean:
-	rm -rf build/gds build/lef build/raw build/abut build/drc build/signoff build/extracted
+	rm -rf build/gds build/lef build/raw build/abut build/drc build/signoff build/extracted \
+	    build/char build/lib build/verilog

@@ -4,7 +4,12 @@
 
 from typing import NamedTuple
 
-from .draw import box
+
+def box(left, bottom, right, top):
+    # the drawing stack loads the whole PDK, so it is imported only when a helper draws;
+    # the characteriser reads the cell records without it
+    from .draw import box as draw_box
+    return draw_box(left, bottom, right, top)
 
 
 class Port(NamedTuple):

@@ -21,7 +21,7 @@ ABUT      := build/abut/rf_abut.gds
 SOURCES   := $(wildcard irvane/layout/*.py)
 CHAR      := $(wildcard irvane/char/*.py)
 
-.PHONY: all venv views timing fulldrc pytest signoff test commit-views clean
+.PHONY: all venv views timing fulldrc pytest signoff test update-views clean
 
 all: views timing $(DECK)
 
@@ -68,7 +68,7 @@ build/verilog/%.v: lib/rf8x8_tt.lib lib/rf8x8_ss.lib irvane/char/models/%.v $(CH
 	    --models irvane/char/models --out build/verilog $*
 
 # copy the rebuilt views over the committed ones, after a change that moves them
-commit-views: $(LEF) $(LIBERTY)
+update-views: $(LEF) $(LIBERTY)
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
 	$(MAKE) --no-print-directory $(VERILOG)

@@ -22,13 +22,13 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
      - high
      - Q and QB are pins of rf_stcell (outputs) and QB of rf_rport (input), on met1 at their shared edge, in the layout, schematic, LEF and Verilog model.
      - signoff lef and lvs; signoff logic on Q, QB and RBL; signoff liberty once Liberty exists
-     - Step 1, covered for lef, lvs and logic by ``signoff run signoff/rf8x8.toml`` of 2026-12-20 (rf_stcell 14 devices and 7 ports match, rf_rport 4 devices and 6 ports). Liberty in step 2.
+     - Step 1, covered for lef, lvs and logic by ``signoff run signoff/rf8x8.toml`` of 2026-12-20 (rf_stcell 14 devices and 7 ports match, rf_rport 4 devices and 6 ports). Step 2, covered for Liberty by the sign-off run in ``bash .ci/run`` on commit 8f49398 of 2026-12-20 (liberty: 0 pins disagree for either cell at tt and ss; logic on Q, QB and RBL against Liberty and Verilog).
    * - DR2
      - With RWL = RWLB = 1 and QB = 0 the port leaves RBL floating where the function says 1, and with both at 0 it drives where the function says high impedance.
      - high
      - RWL and RWLB are declared complementary with ``legal``, as WBL and WBLB are.
      - signoff logic on rf_rport
-     - Step 1, the logic check passes with the configured ``legal`` at tt and ss in the run of 2026-12-20. Liberty in step 2.
+     - Covered. In the sign-off run in ``bash .ci/run`` on commit 8f49398 of 2026-12-20, the logic check of rf_rport passes at tt and ss with the configured ``legal`` against the Liberty function (RBL is !QB, three_state !RWL) and the Verilog model, 10 steps each, and liberty finds no arc missing.
    * - DR3
      - A cut_feedback patch that leaves four gates floating makes a DC sweep stop or settle anywhere, and a single-lobe butterfly was treated as unreadable input.
      - high

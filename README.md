@@ -40,7 +40,7 @@ The project is built and tested with two commands.
 | `make` | a Python environment in build/venv, every layout in build/gds, every LEF in build/lef, the extracted netlists in build/extracted, Liberty in build/lib, Verilog models in build/verilog, an abutment array in build/abut, and a run-time copy of the kit's KLayout deck with its front-end rules on |
 | `make test` | the project's pytest tests, the kit's full KLayout deck on every cell and on the abutment array (any marker fails), and `signoff run signoff/rf8x8.toml` |
 
-`bash .ci/run` runs both on a fresh clone and prints the open rows of signoff/pending. The committed views in lef/, lib/ and cells/*.v must equal the rebuilt ones, which sign-off checks (Liberty figures within 1 %). After a change that moves them, `make commit-views` copies the rebuilt LEF and Liberty over the committed files and regenerates the Verilog models from the new Liberty.
+`bash .ci/run` runs both on a fresh clone and prints the open rows of signoff/pending. The committed views in lef/, lib/ and cells/*.v must equal the rebuilt ones, which sign-off checks (Liberty figures within 1 %). After a change that moves them, `make update-views` copies the rebuilt LEF and Liberty over the committed files and regenerates the Verilog models from the new Liberty.
 
 The project needs the tools below on PATH, with the SKY130A kit under `$PDK_ROOT`.
 
@@ -98,7 +98,7 @@ The figures of the Liberty files are defined as follows.
 
 ### 5.3 Figures
 
-The table below gives the middle entry of each table (input slew 250 ns at tt and 1000 ns at ss, 5 fF on Q and QB, 12 fF on RBL), from lib/rf8x8_tt.lib and lib/rf8x8_ss.lib as written by the run in section 6.
+The table below gives the middle entry of each table (input slew 250 ns at tt and 1000 ns at ss, 5 fF on Q and QB, 12 fF on RBL), from lib/rf8x8_tt.lib and lib/rf8x8_ss.lib, which the CI run of section 6 rebuilt within sign-off's 1 %.
 
 | Cell | Figure | tt | ss |
 |---|---|---|---|
@@ -123,15 +123,18 @@ The behavioural models are written by hand in irvane/char/models. irvane/char/ve
 
 ## 6. CI time
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 4864d27 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 8f49398 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, abutment array, deck copy) | 44 s |
-| pytest (184 tests) | 52 s |
-| full KLayout deck on rf_stcell, rf_rport and the abutment array | 20 s |
-| `signoff run signoff/rf8x8.toml` | 6 s |
-| whole run | 122 s |
+| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment array, deck copy) | 146 s |
+| of which characterisation, 4 cells and corners with 2 workers | 110 s |
+| pytest (420 tests) | 51 s |
+| full KLayout deck on rf_stcell, rf_rport and the abutment array | 18 s |
+| `signoff run signoff/rf8x8.toml` | 11 s |
+| whole run | 226 s |
+
+The characterisation of one cell and corner took 101 to 102 s for rf_stcell, which makes 774 runs (most of them the setup and hold searches), and 7 to 8 s for rf_rport, which makes 105.
 
 ## 7. Status
 

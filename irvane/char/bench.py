@@ -2,6 +2,7 @@
 # bench.py: characterisation testbench around one extracted cell
 # ------------------------------------------------------------------------------
 
+import contextlib
 import os
 
 from irvane.char.engine import OPTIONS, Spice
@@ -10,6 +11,9 @@ MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # output force switch: 1 ohm on, 1e15 ohm off
 FORCE_MODEL = ".model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+
+# ngspice's own gmin, restored after a leakage run
+DEFAULT_GMIN = 1e-12
 
 # slew thresholds of the library, as shares of the supply
 SLEW_LOW = 0.2
@@ -117,27 +121,30 @@ class Bench:
                    + ["i(vvdd)", "i(vvss)"])
         unit = 1e-6 * self.corner.scale
         max_step = max_step if max_step is not None else unit / 20
-        if gmin is not None:
-            self.spice.command(f"option gmin={gmin:.3g}")
-        try:
+        with self._gmin(gmin):
             vectors = self.spice.tran(max_step / 10, stop, vectors, max_step)
-        finally:
-            if gmin is not None:
-                self.spice.command("option gmin=1e-12")
         return Trace(vectors, self.corner.vdd)
 
+    @contextlib.contextmanager
+    def _gmin(self, gmin):
+        if gmin is None:
+            yield
+            return
+        self.spice.command(f"option gmin={gmin:.3g}")
+        try:
+            yield
+        finally:
+            self.spice.command(f"option gmin={DEFAULT_GMIN:.3g}")
+
     def static(self, levels, gmin):
-        """Operating point with every input held; returns the power of each source."""
+        """Operating point with every input held; returns the power of all sources."""
         for name in self.inputs:
             self.spice.command(f"alter @v{name}[pwl] = [ {Wave(levels[name]).pwl()} ]")
         for name in self.outputs:
             self.spice.command(f"alter @vgate_{name}[pwl] = [ {Wave(0.0).pwl()} ]")
-        self.spice.command(f"option gmin={gmin:.3g}")
-        try:
-            names = [f"i(v{n})" for n in self.inputs] + ["i(vvdd)"]
+        names = [f"i(v{n})" for n in self.inputs] + ["i(vvdd)"]
+        with self._gmin(gmin):
             currents = self.spice.operating_point(names)
-        finally:
-            self.spice.command("option gmin=1e-12")
         power = -currents["i(vvdd)"] * self.corner.vdd
         for name in self.inputs:
             power -= currents[f"i(v{name})"] * levels[name]
@@ -167,7 +174,7 @@ class Trace:
 
     def source_power(self, inputs):
         """Power delivered by the supply and every input source."""
-        total = -self.i("vvdd") * self.vdd
+        total = self.supply_power()
         for name in inputs:
             total = total - self.i(f"v{name}") * self.v(name)
         return total

@@ -89,13 +89,11 @@ class Spice:
     # commands
     # --------------------------------------------------------------------------
 
-    def command(self, text, check=True):
+    def command(self, text):
         mark = len(self.lines)
         self.log.write(f"> {text}\n")
         status = self.lib.ngSpice_Command(text.encode())
         self.log.flush()
-        if not check:
-            return
         if status != 0 or self.exited is not None:
             raise SpiceError(f"ngspice failed on '{text}'")
         # a clean load and run print nothing on stderr, and ngspice drops a bad line with
@@ -109,14 +107,26 @@ class Spice:
             self.command(setting)
         self.command(f"source {deck_path}")
 
-    def vector(self, name):
+    def _vector_info(self, name):
         pointer = self.lib.ngGet_Vec_Info(name.encode())
         if not pointer:
             raise SpiceError(f"no vector {name}")
         info = pointer.contents
-        if not info.v_realdata or info.v_length < 2:
+        if not info.v_realdata:
             raise SpiceError(f"vector {name} holds no real data")
+        return info
+
+    def vector(self, name):
+        info = self._vector_info(name)
+        if info.v_length < 2:
+            raise SpiceError(f"vector {name} holds fewer than two points")
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def vector_scalar(self, name):
+        info = self._vector_info(name)
+        if info.v_length != 1:
+            raise SpiceError(f"vector {name} is not a single value")
+        return float(info.v_realdata[0])
 
     def tran(self, step, stop, vectors, max_step=None):
         """One transient run; returns time and the named vectors."""
@@ -134,18 +144,9 @@ class Spice:
     def operating_point(self, vectors):
         self.runs += 1
         self.command("op")
-        result = {name: float(self.vector_scalar(name)) for name in vectors}
+        result = {name: self.vector_scalar(name) for name in vectors}
         self.command("destroy all")
         return result
-
-    def vector_scalar(self, name):
-        pointer = self.lib.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            raise SpiceError(f"no vector {name}")
-        info = pointer.contents
-        if not info.v_realdata or info.v_length != 1:
-            raise SpiceError(f"vector {name} is not a single value")
-        return info.v_realdata[0]
 
     def close(self):
         self.log.close()

@@ -5,7 +5,7 @@
 PYTHON_SYSTEM ?= python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
-CELLS         := rf_stcell rf_rport
+CELLS         := rf_stcell rf_rport rf_6tcell
 CORNERS       := tt ss
 
 # one thread for every ngspice and numpy process
@@ -17,11 +17,11 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY   := $(CORNERS:%=build/lib/rf8x8_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 DECK      := build/drc/sky130A_full.lydrc
-ABUT      := build/abut/rf_abut.gds
+ABUT      := build/abut/rf_abut.gds build/abut/rf_abut6t.gds
 SOURCES   := $(wildcard irvane/layout/*.py)
 CHAR      := $(wildcard irvane/char/*.py)
 
-.PHONY: all venv views timing fulldrc pytest signoff test update-views clean
+.PHONY: all venv views timing fulldrc pytest signoff test update-views corners clean
 
 all: views timing $(DECK)
 
@@ -46,8 +46,11 @@ $(GDS) $(LEF) &: $(VENV)/.done $(SOURCES)
 	$(PYTHON) -m irvane.layout.build $(CELLS)
 
 # bits tiled with mirrored rows, for the full deck
-$(ABUT): $(GDS)
+build/abut/rf_abut.gds: $(GDS)
 	$(PYTHON) -m irvane.layout.abut --gds-dir build/gds -o $@
+
+build/abut/rf_abut6t.gds: $(GDS)
+	$(PYTHON) -m irvane.layout.abut --gds-dir build/gds --storage rf_6tcell -o $@
 
 # ------------------------------------------------------------------------------
 # extraction, Liberty and Verilog
@@ -90,6 +93,13 @@ pytest: $(VENV)/.done
 
 signoff: $(GDS) $(LEF) $(LIBERTY) $(VERILOG)
 	signoff run signoff/rf8x8.toml
+
+# the benches at every corner outside CI, and their report; sign-off exits 1 on
+# the misses that the report lists, and 2 when it cannot run at all
+corners: $(EXTRACTED) $(VENV)/.done
+	signoff run signoff/rf8x8_corners.toml --only spec; test $$? -le 1
+	$(PYTHON) -m irvane.study.corners --config signoff/rf8x8_corners.toml \
+	    --run build/signoff/rf8x8_corners --out doc/corners.rst
 
 # each step prints its own run time
 test: all

@@ -42,9 +42,20 @@ def _rail_labels(layers, low, high):
     return {text for text, x, y in layers[MET1_PIN][1] if low < y < high}
 
 
+def test_comparison_latch_takes_the_storage_place(gds_dir, tmp_path):
+    out = abut.write_array(gds_dir, tmp_path / "rf_abut6t.gds", columns=2, rows=2,
+                           bit=(fp.SIXTCELL, fp.RPORT))
+    layout, placed = _instances(out)
+    assert sorted({name for name, _ in placed}) == ["rf_6tcell", "rf_rport"]
+    ports = sorted((t.disp.x, t.disp.y) for n, t in placed if n == "rf_rport")
+    assert ports[0] == (um(fp.SIXTCELL.width), 0)
+
+
+@pytest.mark.parametrize("storage", [fp.STCELL, fp.SIXTCELL], ids=lambda record: record.name)
 @pytest.mark.parametrize("rows", [2, 3])
-def test_mirrored_row_shares_the_rail(gds_dir, tmp_path, rows):
-    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=rows)
+def test_mirrored_row_shares_the_rail(gds_dir, tmp_path, rows, storage):
+    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=rows,
+                           bit=(storage, fp.RPORT))
     _, layers = read_gds(out)
     height, rail = um(fp.HEIGHT), um(fp.RAIL_WIDTH)
     width = 2 * um(fp.STCELL.width + fp.RPORT.width)

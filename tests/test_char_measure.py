@@ -184,6 +184,31 @@ def test_transition_uneven_ramp():
     assert measure.transition(time, wave, VDD, "rise") == near(expected)
 
 
+@pytest.mark.parametrize("edge, sign", [("rise", 1.0), ("fall", -1.0)])
+def test_transition_starts_at_last_pass_of_first_threshold(edge, sign):
+    # The node passes 20 % at 1.5 ns, dips back below it and leaves for good at 5.5 ns;
+    # 80 % follows at 8 ns. The slew is taken from the last pass.
+    time = np.array([0.0, 1.0, 2.0, 3.0, 5.0, 6.0, 8.0, 9.0]) * NS
+    rise = np.array([0.0, 0.06, 0.10, 0.10, 0.06, 0.10, 0.32, 0.40])
+    wave = rise if sign > 0 else VDD - rise
+    assert measure.transition(time, wave, VDD, edge) == near((8.0 - 5.5) * NS)
+
+
+def test_transition_plateau_just_below_threshold():
+    # the same wave held 0.1 mV under 20 % never passes it early
+    time = np.array([0.0, 1.0, 2.0, 3.0, 5.0, 6.0, 8.0, 9.0]) * NS
+    wave = np.array([0.0, 0.06, 0.0799, 0.0799, 0.06, 0.10, 0.32, 0.40])
+    start = 5.0 + (0.08 - 0.06) / 0.04
+    assert measure.transition(time, wave, VDD, "rise") == near((8.0 - start) * NS)
+
+
+def test_transition_after_second_threshold_ignored():
+    # a pass of 20 % after the edge has reached 80 % belongs to a later edge
+    time = np.array([0.0, 1.0, 3.0, 4.0, 5.0, 6.0, 7.0]) * NS
+    wave = np.array([0.0, 0.0, 0.40, 0.40, 0.0, 0.40, 0.40])
+    assert measure.transition(time, wave, VDD, "rise") == near(1.2 * NS)
+
+
 # ------------------------------------------------------------------------------
 # integral and level
 # ------------------------------------------------------------------------------

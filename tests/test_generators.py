@@ -7,13 +7,18 @@ import math
 import klayout.db as kdb
 import pytest
 
-from conftest import build_gds, read_gds, um
+from conftest import build_gds, read_gds, region, same, um
 
 from irvane.layout import floorplan as fp
-from irvane.layout.layers import LI, MET1, MET1_PIN, MET2, MET3, NWELL, PIN
+from irvane.layout.layers import BOUNDARY, DIFF, LI, MET1, MET1_PIN, MET2, MET3, NWELL, PIN, POLY
 
 ROUTING = (LI, MET1, MET2, MET3)
 HUGE = 10 ** 6
+
+# leaf cells, and the latches that can sit left of rf_rport
+LEAVES  = fp.BIT + (fp.SIXTCELL,)
+STORAGE = tuple(record.name for record in fp.STORAGE)
+RECORDS = {record.name: record for record in LEAVES}
 
 
 def _layers(built, record):
@@ -78,26 +83,26 @@ def edge_faults(left_profile, right_profile):
 
 @pytest.fixture(scope="module")
 def cells(built_cells):
-    return {record.name: _layers(built_cells, record) for record in fp.BIT}
+    return {record.name: _layers(built_cells, record) for record in LEAVES}
 
 
 # ------------------------------------------------------------------------------
 # outline
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("size", [fp.STCELL.width, fp.RPORT.width, fp.HEIGHT])
+@pytest.mark.parametrize("size", [fp.STCELL.width, fp.SIXTCELL.width, fp.RPORT.width, fp.HEIGHT])
 def test_outline_on_hundredth(size):
     assert math.isclose(round(size * 100), size * 100, abs_tol=1e-9)
 
 
 def test_cells_pitch_matched(built_cells):
-    for record in fp.BIT:
+    for record in LEAVES:
         text = (built_cells / "lef" / f"{record.name}.lef").read_text()
         assert f"SIZE {record.width:.3f} BY {fp.HEIGHT:.3f} ;" in text
 
 
 def test_lef_pins_follow_the_record(built_cells):
-    for record in fp.BIT:
+    for record in LEAVES:
         text = (built_cells / "lef" / f"{record.name}.lef").read_text()
         for port in record.ports:
             block = text.split(f"  PIN {port.name}\n", 1)[1].split(f"  END {port.name}\n", 1)[0]
@@ -110,25 +115,28 @@ def test_lef_pins_follow_the_record(built_cells):
 # shared edges
 # ------------------------------------------------------------------------------
 
-def test_storage_cell_meets_read_port(cells):
-    left = edge_profile(cells["rf_stcell"], fp.STCELL, "right")
+@pytest.mark.parametrize("storage", STORAGE)
+def test_storage_cell_meets_read_port(cells, storage):
+    left = edge_profile(cells[storage], RECORDS[storage], "right")
     right = edge_profile(cells["rf_rport"], fp.RPORT, "left")
     assert edge_faults(left, right) == []
 
 
-def test_read_port_meets_next_storage_cell(cells):
+@pytest.mark.parametrize("storage", STORAGE)
+def test_read_port_meets_next_storage_cell(cells, storage):
     left = edge_profile(cells["rf_rport"], fp.RPORT, "right")
-    right = edge_profile(cells["rf_stcell"], fp.STCELL, "left")
+    right = edge_profile(cells[storage], RECORDS[storage], "left")
     assert edge_faults(left, right) == []
 
 
-def test_q_and_qb_pins_on_the_shared_edge(cells):
+@pytest.mark.parametrize("storage", STORAGE)
+def test_q_and_qb_pins_on_the_shared_edge(cells, storage):
     half = um(fp.EDGE_HALF)
     q, qb = um(fp.Q_TRACK_Y), um(fp.QB_TRACK_Y)
-    stcell = edge_profile(cells["rf_stcell"], fp.STCELL, "right")[MET1]
+    latch = edge_profile(cells[storage], RECORDS[storage], "right")[MET1]
     rport = edge_profile(cells["rf_rport"], fp.RPORT, "left")[MET1]
-    assert (q - half, q + half, "Q") in stcell
-    assert (qb - half, qb + half, "QB") in stcell
+    assert (q - half, q + half, "Q") in latch
+    assert (qb - half, qb + half, "QB") in latch
     assert (qb - half, qb + half, "QB") in rport
 
     # Q ends at the edge, so the read port leaves its height free
@@ -138,8 +146,8 @@ def test_q_and_qb_pins_on_the_shared_edge(cells):
 def test_word_line_tracks_at_floorplan_heights(cells):
     half = um(fp.TRACK_HALF)
     tracks = {"WWL": fp.WWL_TRACK_Y, "RWL": fp.RWL_TRACK_Y, "RWLB": fp.RWLB_TRACK_Y}
-    own = {"rf_stcell": ("WWL",), "rf_rport": ("RWL", "RWLB")}
-    for record in fp.BIT:
+    own = {"rf_stcell": ("WWL",), "rf_6tcell": ("WWL",), "rf_rport": ("RWL", "RWLB")}
+    for record in LEAVES:
         layers = cells[record.name]
         for side in ("left", "right"):
             met3 = edge_profile(layers, record, side)[MET3]
@@ -163,9 +171,10 @@ def test_word_line_tracks_at_floorplan_heights(cells):
 def test_row_edges_carry_only_rail_and_bit_lines(cells, side, rail):
     # A mirrored row meets itself at these edges, so only nets shared by every
     # row may touch them.
-    bit_lines = {"rf_stcell": {"WBL": fp.WBL_X, "WBLB": fp.WBLB_X}, "rf_rport": {"RBL": fp.RBL_X}}
+    write = {"WBL": fp.WBL_X, "WBLB": fp.WBLB_X}
+    bit_lines = {"rf_stcell": write, "rf_6tcell": write, "rf_rport": {"RBL": fp.RBL_X}}
     half = um(fp.BITLINE_HALF)
-    for record in fp.BIT:
+    for record in LEAVES:
         profile = edge_profile(cells[record.name], record, side)
         assert profile[LI] == [] and profile[MET3] == []
         assert profile[MET1] == [(0, um(record.width), rail)]
@@ -174,12 +183,47 @@ def test_row_edges_carry_only_rail_and_bit_lines(cells, side, rail):
 
 
 def test_well_reaches_the_top_edge_only(cells):
-    for record in fp.BIT:
+    for record in LEAVES:
         well = _drawn(cells[record.name], NWELL)
         top = kdb.Region(kdb.Box(0, um(fp.HEIGHT) - 1, um(record.width), um(fp.HEIGHT)))
         bottom = kdb.Region(kdb.Box(0, 0, um(record.width), 1))
         assert ((top - well).is_empty()), record.name
         assert (well & bottom).is_empty(), record.name
+
+
+# ------------------------------------------------------------------------------
+# comparison latch in place of the storage cell
+# ------------------------------------------------------------------------------
+
+def test_comparison_cell_has_the_storage_outline(built_cells, cells):
+    assert fp.SIXTCELL.width == fp.STCELL.width
+    assert fp.SIXTCELL.ports == fp.STCELL.ports
+    outline = region(cells["rf_stcell"], BOUNDARY)
+    assert not outline.is_empty()
+    assert same(region(cells["rf_6tcell"], BOUNDARY), outline)
+
+    size = f"SIZE {fp.STCELL.width:.3f} BY {fp.HEIGHT:.3f} ;"
+    assert size in (built_cells / "lef" / "rf_6tcell.lef").read_text()
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_comparison_cell_edges_match_the_storage_cell(cells, side):
+    assert (edge_profile(cells["rf_6tcell"], fp.SIXTCELL, side)
+            == edge_profile(cells["rf_stcell"], fp.STCELL, side))
+
+
+def test_comparison_cell_pins_match_the_storage_cell(built_cells):
+    def pins(name):
+        text = (built_cells / "lef" / f"{name}.lef").read_text()
+        return text.split("  PIN ", 1)[1].split("  OBS", 1)[0]
+
+    assert pins("rf_6tcell") == pins("rf_stcell")
+
+
+@pytest.mark.parametrize("name, devices", [("rf_stcell", 14), ("rf_6tcell", 6), ("rf_rport", 4)])
+def test_gate_count(cells, name, devices):
+    gates = region(cells[name], DIFF) & region(cells[name], POLY)
+    assert gates.merged().count() == devices
 
 
 # ------------------------------------------------------------------------------

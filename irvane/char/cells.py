@@ -518,5 +518,6 @@ def storage_cell(bench, corner):
     powers = [Power("Q", related, {k: Table("power", tuple(s * 1e9 for s in slews), loads,
                                             v * 1e15) for k, v in energy.items()})
               for related, energy in (("WWL", clock_energy), ("WBL", data_energy))]
-    return CellData("rf_stcell", _area(floorplan.STCELL), pins, arcs, powers, leakage,
+    # rf_6tcell shares this procedure and outline, so the name comes from the bench
+    return CellData(bench.cell, _area(floorplan.STCELL), pins, arcs, powers, leakage,
                     latch=("IQ", "IQN", "WWL", "WBL"), figures=figures)

@@ -64,6 +64,18 @@ def transition(time, wave, vdd, edge, after=0.0, low=0.2, high=0.8):
     first, second = (low, high) if edge == "rise" else (high, low)
     start = crossing(time, wave, first * vdd, edge, after)
     end = crossing(time, wave, second * vdd, edge, start)
+
+    # Take the last pass through the first threshold before the second. A plateau that just
+    # grazes the first threshold and falls back would otherwise open the edge early or not,
+    # by the chance of a time step.
+    while True:
+        try:
+            later = crossing(time, wave, first * vdd, edge, np.nextafter(start, np.inf))
+        except MeasureError:
+            break
+        if later >= end:
+            break
+        start = later
     return end - start
 
 

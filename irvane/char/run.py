@@ -22,6 +22,8 @@ CELLS = {
     "rf_stcell": ("WBL WBLB WWL Q QB VDD VSS", ("WBL", "WBLB", "WWL"), ("Q", "QB"),
                   cells.storage_cell),
     "rf_rport": ("QB RWL RWLB RBL VDD VSS", ("QB", "RWL", "RWLB"), ("RBL",), cells.read_port),
+    "rf_6tcell": ("WBL WBLB WWL Q QB VDD VSS", ("WBL", "WBLB", "WWL"), ("Q", "QB"),
+                  cells.storage_cell),
 }
 
 

@@ -12,7 +12,7 @@ from . import floorplan
 from .postprocess import LayoutError, load_cell
 
 
-def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut"):
+def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut", bit=floorplan.BIT):
     """Tile the bit into columns x rows, odd rows mirrored to share rails."""
     if columns < 2 or rows < 2:
         raise LayoutError("an abutment array needs at least two columns and two rows")
@@ -21,7 +21,7 @@ def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut"):
     layout.dbu = 0.001
     top = layout.create_cell(name)
     cells = {}
-    for record in floorplan.BIT:
+    for record in bit:
         # keep the source layout referenced until its cell is copied
         source, source_cell = load_cell(Path(gds_dir) / f"{record.name}.gds", record.name)
         cell = layout.create_cell(record.name)
@@ -32,7 +32,7 @@ def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut"):
     for row in range(rows):
         x = 0
         for _ in range(columns):
-            for record in floorplan.BIT:
+            for record in bit:
                 if row % 2:
                     trans = kdb.Trans(0, True, x, (row + 1) * height)
                 else:
@@ -49,9 +49,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the leaf-cell abutment array")
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("-o", "--out", default="build/abut/rf_abut.gds")
+    parser.add_argument("--storage", default=floorplan.STCELL.name,
+                        choices=[record.name for record in floorplan.STORAGE])
     args = parser.parse_args(argv)
+    storage = {record.name: record for record in floorplan.STORAGE}[args.storage]
     try:
-        write_array(args.gds_dir, args.out)
+        write_array(args.gds_dir, args.out, name=Path(args.out).stem,
+                    bit=(storage, floorplan.RPORT))
     except LayoutError as error:
         print(f"abut: error: {error}", file=sys.stderr)
         return 1

@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import draw, floorplan, lef, postprocess, rport, stcell
+from . import draw, floorplan, lef, postprocess, rport, sixtcell, stcell
 
-GENERATORS = {module.CELL.name: module for module in (stcell, rport)}
+GENERATORS = {module.CELL.name: module for module in (stcell, rport, sixtcell)}
 
 
 def build(name, out_dir):

@@ -39,8 +39,12 @@ STCELL = Cell("rf_stcell", 4.92,
 RPORT  = Cell("rf_rport", 3.81,
               _signals("INPUT", "QB", "RWL", "RWLB") + _signals("OUTPUT", "RBL") + SUPPLIES)
 
-# one bit of a row, left to right
-BIT = (STCELL, RPORT)
+# comparison latch, a drop-in for rf_stcell
+SIXTCELL = Cell("rf_6tcell", STCELL.width, STCELL.ports)
+
+# one bit of a row, left to right, and the latches that can hold it
+BIT     = (STCELL, RPORT)
+STORAGE = (STCELL, SIXTCELL)
 
 # ------------------------------------------------------------------------------
 # row

@@ -1,0 +1,32 @@
+// ------------------------------------------------------------------------------
+// rf_6tcell.v: cross-coupled 6T comparison cell model
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module rf_6tcell (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+    inout  VSS,
+`endif
+    input  WBL,
+    input  WBLB,
+    input  WWL,
+    output Q,
+    output QB
+);
+
+    reg state;
+
+    // power-up state, as the sign-off start state
+    initial state = 1'b0;
+
+    // WBL and WBLB are a complementary pair; any other pair is undefined
+    always @(*)
+        if (WWL)
+            state = (WBL ^ WBLB) ? WBL : 1'bx;
+
+    assign Q  = state;
+    assign QB = ~state;
+
+endmodule

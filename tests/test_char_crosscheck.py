@@ -4,12 +4,12 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
+from decks import run_ngspice
 from irvane.char import liberty
 
 # IRVANE_LIB_DIR points the checks at another copy of the Liberty
@@ -92,15 +92,7 @@ def run_deck(folder, name, fields):
         assert f"@{key}@" in text, key
         text = text.replace(f"@{key}@", value)
     assert "@" not in text, "placeholder left unfilled"
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / name).write_text(text)
-
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
-    assert done.returncode == 0, output[-2000:]
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
-    assert not errors, "\n".join(errors)
+    output = run_ngspice(folder, name, text)
 
     measured = {key: float(value) for key, value
                 in re.findall(rf"^(\w+)\s*=\s*({NUMBER})", output, re.M)}

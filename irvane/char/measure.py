@@ -36,15 +36,13 @@ def crossing(time, wave, level, edge, after=0.0):
         raise MeasureError(f"unknown edge {edge!r}")
     sign = 1.0 if edge == "rise" else -1.0
     above = sign * (wave - level) >= 0
-    for i in range(1, time.size):
-        if time[i] < after:
-            continue
-        if above[i] and not above[i - 1]:
-            t0, t1 = time[i - 1], time[i]
-            v0, v1 = wave[i - 1], wave[i]
-            t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if t >= after:
-                return float(t)
+    entries = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    for i in entries[time[entries] >= after]:
+        t0, t1 = time[i - 1], time[i]
+        v0, v1 = wave[i - 1], wave[i]
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if t >= after:
+            return float(t)
     raise MeasureError(f"waveform never goes {edge} through {level:.4g} V after {after:.4g} s")
 
 

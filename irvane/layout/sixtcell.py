@@ -5,7 +5,7 @@
 from .draw import Drawer, NFET, PFET, box, LICON
 from . import floorplan as fp
 from .stcell import (ACCESS_WIDTH, CORE_WIDTH, MARGIN, HALF_SPAN, OUT_NODE, IN_GATES, MID_NODE,
-                     RAIL_NODE, ACCESS_Y, WBL_ROW_Y, Q_ROW_Y, N_ROW_Y, P_ROW_Y, WWL_X, QPIN_X)
+                     RAIL_NODE, ACCESS_Y, Q_ROW_Y, N_ROW_Y, P_ROW_Y, QPIN_X, access, supplies)
 
 # cell outline
 CELL  = fp.SIXTCELL
@@ -46,8 +46,8 @@ def draw(library):
         d.place(inst, MARGIN + centre, ACCESS_Y, rotated=True, sd_width=0.265)
 
     _wire(d, x)
-    _access(d, x)
-    _supplies(d)
+    access(d, x)
+    supplies(d)
     return d
 
 
@@ -114,30 +114,3 @@ def _wire(d, x):
     d.mcon("Q", x(QPIN_X), Q_TRACK_Y, m1_vertical=False)
     fp.edge_pin(d, "Q", Q_TRACK_Y, x(QPIN_X) - 0.145, WIDTH)
     fp.edge_pin(d, "QB", QB_TRACK_Y, qb_right - 0.16, WIDTH)
-
-
-def _access(d, x):
-    # source and drain rows
-    for source, drain, left in (("WBL", "Q", MARGIN), ("WBLB", "QB", MARGIN + 2.55)):
-        right = left + 2.0
-        d.licon_row(source, left + 0.06, right - 0.06, WBL_ROW_Y)
-        d.licon_row(drain, left + 0.06, right - 0.06, Q_ROW_Y)
-
-    # bit lines
-    for net, bx in (("WBL", fp.WBL_X), ("WBLB", fp.WBLB_X)):
-        d.mcon(net, bx, WBL_ROW_Y, m1_vertical=False)
-        d.via1(net, bx, WBL_ROW_Y, m2_vertical=False)
-        fp.bitline(d, net, bx)
-
-    # word line: one poly across both devices, up to met3
-    d.rect("poly", "WWL", box(MARGIN + 2.0, ACCESS_Y - 0.075, MARGIN + 2.55, ACCESS_Y + 0.075))
-    d.poly_contact("WWL", x(WWL_X), ACCESS_Y, pad_vertical=True)
-    d.mcon("WWL", x(WWL_X), ACCESS_Y)
-    d.via1("WWL", x(WWL_X), ACCESS_Y)
-    d.via2("WWL", x(WWL_X), ACCESS_Y)
-    fp.track(d, "WWL", fp.WWL_TRACK_Y, WIDTH)
-
-
-def _supplies(d):
-    fp.rails(d, WIDTH)
-    fp.implants(d, WIDTH, psdm_bottom=3.05)

@@ -84,7 +84,7 @@ def draw(library):
         d.place(inst, MARGIN + centre, ACCESS_Y, rotated=True, sd_width=0.265)
 
     _wire(d, x)
-    _supplies(d)
+    supplies(d)
     return d
 
 
@@ -185,9 +185,11 @@ def _wire(d, x):
     fp.edge_pin(d, "Q", Q_TRACK_Y, x(QPIN_X) - 0.145, WIDTH)
     fp.edge_pin(d, "QB", QB_TRACK_Y, qb_right - 0.16, WIDTH)
 
-    # ----------------------------------------------------------------------
-    # write access
-    # ----------------------------------------------------------------------
+    access(d, x)
+
+
+def access(d, x):
+    """Access device rows, bit lines and word line, shared with rf_6tcell."""
     for source, drain, left in (("WBL", "Q", MARGIN), ("WBLB", "QB", MARGIN + 2.55)):
         right = left + 2.0
         d.licon_row(source, left + 0.06, right - 0.06, WBL_ROW_Y)
@@ -207,6 +209,6 @@ def _wire(d, x):
     fp.track(d, "WWL", fp.WWL_TRACK_Y, WIDTH)
 
 
-def _supplies(d):
+def supplies(d):
     fp.rails(d, WIDTH)
     fp.implants(d, WIDTH, psdm_bottom=3.05)

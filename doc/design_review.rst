@@ -34,7 +34,7 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
      - high
      - The patch ties the cut gates to VSS in schematic and layout. A single-lobe butterfly gives 0 mV, and unreadable data stays an error.
      - fault cut_feedback fails spec:hold_snm; unit tests of the butterfly analysis
-     - Step 3, open (irvane:fault:cut_feedback).
+     - Covered. In the sign-off run in ``bash .ci/run`` on commit 4b772af of 2026-12-20, the faulted copy gives a hold margin of 0 mV at tt and at ss against at least 150 mV, so spec:hold_snm catches cut_feedback. The single-lobe butterfly gives 0 mV and unreadable data exits with an error in test_single_lobe, test_command_single_lobe_prints_zero and the refusal tests of tests/test_study_butterfly.py.
    * - DR4
      - About 3,500 block clock phases per corner at 10 to 20 s each put CI far over 60 minutes on 2 cores.
      - high
@@ -52,7 +52,7 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
      - high as found, not confirmed
      - No change. A schematic run at fs wrote the cell in 0.76 us.
      - write bench at every process corner (make corners)
-     - Step 3, open.
+     - Run. The write bench of ``make corners`` on commit 4b772af writes rf_stcell at fs and 25 C in 7,686 and 7,909 ns (write of 1 and of 0) through the planned driver. At fs and -40 C the write does not finish within the 300 us word line (finding F5).
    * - DR7
      - Fixed 20 us and 80 us Vmin phases let the bench clock set the figure, so ST and 6T would show the same Vmin.
      - medium
@@ -64,7 +64,7 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
      - medium
      - RBL must settle within 10 % of the rail at every process corner at 25 C with all four read devices at 2.0 um. The datasheet states the temperature range per corner.
      - readlevel bench in make corners, sf and fs at -40 C and 125 C
-     - Step 3, open.
+     - Run. In the readlevel bench of ``make corners`` on commit 4b772af, RBL settles within 10 % of its rail at every process corner at 25 C and at -40 C (worst 10.4 mV for a read of 0 at fs and 398.0 mV for a read of 1 at sf, 25 C). At 125 C sf reads 1 at 395.9 mV, and fs reads 0 at 352.3 mV, which misses and stands in signoff/pending.
    * - DR9
      - After a long idle at sf the floating RBL leaks low, and the next read of a 1 glitches RD.
      - medium
@@ -81,7 +81,7 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
 2. Second review of the plan
 ============================
 
-A second reading of the plan and the specification gave four more cases. Each was judged by the shortest run or count that could show it. The two cases that need the block are rules for parts not built yet, and stand in signoff/pending until their tests exist.
+A second reading of the plan and the specification gave four more cases. Each was judged by the shortest run or count that could show it. The cases that need the block are rules for parts not built yet, and stand in signoff/pending until their tests exist.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ A second reading of the plan and the specification gave four more cases. Each wa
      - high
      - For each stored state, both sweeps start from that state and move away from it, and only that state's lobe is measured. The lesser of the two states is reported. Ramps are slow enough that the ST inverter itself has converged, which a plain inverter does not show.
      - butterfly bench, with a closed-loop noise-source run as its second simulation
-     - Held. Rule for the bench of step 3, irvane:review:R3_butterfly.
+     - Covered. benches/butterfly.sp sweeps each state from that state, and the sign-off run on commit 4b772af gives 202.1 and 201.7 mV at tt and ss. tests/test_study_crosscheck.py holds each state within 2 % of the series noise-source flip of the same extracted cell.
    * - R4
      - The plan counts 380 block phases at 10 to 20 s, which with 24 minutes of other steps puts CI at 65 to 107 minutes on 2 cores once the block grows to 1,500 devices.
      - medium
@@ -192,3 +192,44 @@ The runs of this step showed the points below. None changes the locked specifica
      - low
      - Write times are stated with their threshold.
      - write bench (step 3)
+
+4. Findings of step 3
+=====================
+
+The benches of this step, run at every corner by ``make corners`` on commit 4b772af (doc/corners.rst), showed the points below. None changes the locked specification, whose rows hold at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Case
+     - Severity
+     - Action
+     - Covered by
+   * - F5
+     - The planned write driver (2.0 um devices) roughly halves the current of the access device, because the low bit line rises during the write. At tt the write takes 218 ns against 111 ns with ideal bit lines, and at fs and -40 C it does not finish within 300 us (Q 90.9 mV and QB 345.2 mV 1 us after the word line falls).
+     - high
+     - The devices of rf_wdrv are sized in step 4 from the write bench at fs and -40 C, not from the width of the access device alone. The miss stands in signoff/pending.
+     - write bench (make corners); tests/test_bench_crosscheck.py for the tt figures
+   * - F6
+     - The default gmin of 1e-12 carries as much current as the devices at -40 C. With it the ss hold margin at -40 C came out at 49 mV and the hysteresis at 2 mV, against 242 mV and 158 mV with gmin 1e-15.
+     - high
+     - Every bench sets gmin to 1e-15.
+     - benches/butterfly.sp, hysteresis.sp, readlevel.sp and write.sp
+   * - F7
+     - The margin of rf_stcell falls under 150 mV at the skewed corners (sf 144.7, fs 112.7, fs at 125 C 75.9 mV), and its hysteresis under 50 mV at sf and fs at 125 C (46.8 and 45.0 mV). The minimum devices are balanced only at tt and ss (section 1 of the plan).
+     - medium
+     - The locked rows hold at tt and ss. The misses stand in signoff/pending and the datasheet is to state them. rf_6tcell falls further (25.1 mV at fs, 1.8 mV at fs and 125 C, where it does not hold data).
+     - butterfly and hysteresis benches (make corners)
+   * - F8
+     - A second-order integration overshoots by several mV when a node switches within one time step of a slow sweep, and ngspice in its HSPICE mode restarts every point of a DC sweep of a latch with gmin stepping and loses the branch.
+     - low
+     - The sweep benches use backward Euler, and reversals of up to 10 mV are clamped in the analysis. The DC sweeps of the cross-checks run without the HSPICE mode.
+     - tests/test_study_butterfly.py (noise limit); tests/test_study_crosscheck.py
+   * - F9
+     - A plain inverter of minimum devices never reaches half the supply at fs and 125 C, so the lag of the hysteresis triangle cannot be measured there.
+     - low
+     - The hysteresis analysis leaves out the lag figure with a note in that case and keeps every other error.
+     - tests/test_study_hysteresis.py
+

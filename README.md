@@ -128,21 +128,84 @@ A write is closed by the falling WWL, but the storage nodes settle for longer th
 
 The behavioural models are written by hand in irvane/char/models. irvane/char/verilog.py adds to each a specify block taken from the committed Liberty files and writes cells/NAME.v. Each delay, setup and hold is the middle entry of its table, as a min:typ:max triplet with min and typ from tt and max from ss. Setup and hold take the larger of the rise and fall constraint.
 
-## 6. CI time
+## 6. Benches
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 8f49398 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
+### 6.1 Method
+
+Four benches in benches/ measure the storage latches and the read bit line. Each is a plain ngspice deck that sign-off runs at every corner of its configuration on the extracted netlists, with the models, temperature, supply and cells in front of it, and each prints its figures as name = number. The butterfly and hysteresis benches write their waveforms, and irvane/study/butterfly.py and hysteresis.py compute the figures from them. Every bench sets gmin to 1e-15, because the default of 1e-12 carries as much current as the devices at -40 °C.
+
+| Bench | Circuit | Stimulus | Figures |
+|---|---|---|---|
+| butterfly | rf_stcell and rf_6tcell, each alone and with rf_rport enabled and RBL at 0 or at VDD, bit lines holding the opposite data | For each stored state, Q forced in one instance and QB in another, each by a ramp of 1 s from the stored state to the other rail | hold_snm_mv, read_snm_mv, and the same with _6t, the lesser of the two states, and each state apart |
+| hysteresis | rf_stcell with Q forced, and a plain inverter of minimum devices on the same node | Triangle from 0 to VDD and back, 1 s per half at 0.40 V and e times slower for every 40 mV below | rising_mv, falling_mv, hysteresis_mv, hysteresis_lag_mv |
+| readlevel | Eight rf_rport on one RBL with 10 fF, one enabled and seven disabled holding the opposite value, a column for each read value | RWL and RWLB switched at 100 ns with 10 ns edges, RBL starting at the opposite rail, 10 ms window | rbl_read1_mv, rbl_read0_mv at the end of the window, read1_ns and read0_ns from the enable edge to RBL at 50 %, drift over the last fifth |
+| write | A column of eight rf_stcell, and one of eight rf_6tcell, driven by a pair of inverters of 2.0 um devices (the planned write driver) | WD set 590 us ahead of a 300 us WWL pulse, a write of 1 and then of 0 into a cell whose column holds the opposite data | write1_ns, write0_ns from WWL at 50 % to Q crossing QB, and Q and QB 1 us after WWL falls through 50 %, with _6t for rf_6tcell |
+
+The butterfly margin of a state is the side of the largest square that fits in that state's lobe, found along the lines QB - Q = k. A butterfly whose curves leave no lobe for a state gives 0 mV, and data that cannot be read stops the run with an error. The hysteresis thresholds are the input levels at which the output crosses half the supply while the triangle rises and while it falls. The plain inverter has no hysteresis of its own, so its difference of thresholds is the lag of the triangle. The sweeps run with backward Euler, because the second-order methods overshoot by several mV when a node switches within one time step.
+
+### 6.2 Figures
+
+The figures below were printed by the sign-off run in `bash .ci/run` on commit 4b772af (section 7). The rows hold_snm, read_snm and hysteresis of the specification pass at both corners. The readlevel and write figures are bounded by rows of signoff/rf8x8.toml: RBL within 10 % of its rail, and Q and QB on their new sides of half the supply 1 us after a write.
+
+| Figure | tt | ss | Bound |
+|---|---|---|---|
+| Hold margin of rf_stcell, hold_snm_mv | 202.1 mV | 201.7 mV | at least 150 mV |
+| Read margin of rf_stcell, read_snm_mv | 202.1 mV | 201.7 mV | at least 150 mV |
+| Hold margin of rf_6tcell | 137.3 mV | 136.4 mV | stretch, at least 150 mV |
+| ST thresholds, rising / falling | 272.7 / 192.0 mV | 275.4 / 189.1 mV | |
+| ST hysteresis | 80.7 mV | 86.3 mV | at least 50 mV |
+| Lag of the triangle on a plain inverter | 0.0 mV | 0.0 mV | |
+| RBL settled, read of 1 / read of 0 | 399.9 / 0.2 mV | 399.9 / 0.1 mV | within 40 mV of the rail |
+| Read time, read of 1 / read of 0 | 1,565 / 832 ns | 4,368 / 3,041 ns | |
+| Write time of rf_stcell, write of 1 / of 0 | 218 / 228 ns | 778 / 804 ns | |
+| Write time of rf_6tcell, write of 1 / of 0 | 161 / 162 ns | 581 / 577 ns | |
+| Q and QB 1 us after a write of 1, rf_stcell | 400.0 / -0.1 mV | 400.0 / -15.3 mV | on the new side of 200 mV |
+
+The read margin equals the hold margin, because rf_rport loads QB with gates only. The ST latch holds about 1.5 times the margin of the 6T latch at both corners. Its write takes 1.3 to 1.4 times as long as that of the 6T latch. At tt it takes about twice as long as with ideal bit lines, because the planned driver lets the low bit line rise during the write (finding F5 of doc/design_review.rst).
+
+### 6.3 Cross-checks
+
+Each kind of bench figure is compared at tt with a second simulation or a hand calculation in tests/test_study_crosscheck.py and tests/test_bench_crosscheck.py. The table gives the bound of each test and the figures of the pytest run in `bash .ci/run` on commit 4b772af.
+
+| Figure | Second figure | Bench | Second | Bound |
+|---|---|---|---|---|
+| Margin of each state, rf_stcell | DC sweep of series noise sources in both inverter inputs of the extracted cell, to the flip | 202.1 mV | 201.9 mV | 2 % |
+| Margin of each state, rf_6tcell | the same | 137.3 mV | 137.3 mV | 2 % |
+| Rising and falling thresholds | DC sweeps up and down of the forced node, without the HSPICE mode | 272.7 / 192.0 mV | 272.5 / 192.3 mV | 3 mV each |
+| Hysteresis | the same | 80.7 mV | 80.2 mV | 5 % |
+| RBL settled, read of 1 / read of 0 | Operating point of the same column | 399.9 / 0.215 mV | 399.9 / 0.215 mV | 5 % of the distance from the rail |
+| Read time, read of 1 / read of 0 | Integral of C(V) dV / I(V) from a DC sweep of the column current and a charging run | 1,565 / 832 ns | 1,562 / 787 ns | 15 % |
+| Write time of rf_stcell, write of 1 / of 0 | The same column measured with TRIG and TARG on a difference node | 218.4 / 228.1 ns | 218.1 / 227.8 ns | 1 % |
+| Levels after a write | The rails | within 0.11 mV | | 4 mV |
+
+### 6.4 Corners
+
+`make corners` runs the four benches through signoff/rf8x8_corners.toml, which includes the sign-off configuration and adds ff, sf and fs at 25 °C and all five processes at -40 °C and 125 °C, all at 0.40 V. irvane/study/corners.py writes every figure at every corner into doc/corners.rst, with the run that made it, and lists the figures that miss the rows of the configuration. The run on commit 4b772af gives the misses below for rf_stcell and the read port, which stand in signoff/pending.
+
+| Corner | Miss |
+|---|---|
+| sf, fs, sf at -40 °C, fs at -40 °C, fs at 125 °C | hold and read margins of 144.7, 112.7, 136.3, 148.7 and 75.9 mV |
+| sf and fs at 125 °C | hysteresis of 46.8 and 45.0 mV |
+| fs at 125 °C | RBL at 352.3 mV in a read of 0 |
+| fs at -40 °C | the write through the planned driver does not finish within 300 us |
+
+The read holds within 10 % of the rail at every process corner at 25 °C and at -40 °C, and at 125 °C at every corner but fs.
+
+## 7. CI time
+
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 4b772af under `taskset -c 0,1` with an empty HOME, on 2026-12-20, while other jobs ran on the other cores of the machine. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment array, deck copy) | 146 s |
-| of which characterisation, 4 cells and corners with 2 workers | 110 s |
-| pytest (420 tests) | 51 s |
-| full KLayout deck on rf_stcell, rf_rport and the abutment array | 18 s |
-| `signoff run signoff/rf8x8.toml` | 11 s |
-| whole run | 226 s |
+| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 399 s |
+| of which characterisation, 6 cells and corners with 2 workers | 342 s |
+| pytest (542 tests, of which the bench cross-checks run ngspice) | 194 s |
+| full KLayout deck on the three cells and the two abutment arrays | 43 s |
+| `signoff run signoff/rf8x8.toml`, with the four benches at tt and ss and the cut_feedback fault | 123 s |
+| whole run | 759 s |
 
-The characterisation of one cell and corner took 101 to 102 s for rf_stcell, which makes 774 runs (most of them the setup and hold searches), and 7 to 8 s for rf_rport, which makes 105.
+The characterisation of one cell and corner took 217 to 222 s for rf_stcell and 101 to 106 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 18 s for rf_rport, which makes 105. The run of 8f49398 took 101 to 102 s for rf_stcell, and that rise has not been traced yet.
 
-## 7. Status
+## 8. Status
 
 The open rows, with their reasons, are in signoff/pending. The findings of the design review and their coverage are in doc/design_review.rst.

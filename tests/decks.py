@@ -2,6 +2,7 @@
 # decks.py: ngspice runs of benches and cases for the cross-checks
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -59,12 +60,19 @@ def run_bench(folder, bench, cells, post=True):
     if not post:
         return figures
 
-    data = folder / f"{bench}.dat"
-    done = subprocess.run([sys.executable, "-m", f"irvane.study.{bench}", str(data)],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = run_post(bench, folder / f"{bench}.dat")
     assert done.returncode == 0, done.stderr
     figures.update(figures_of(done.stdout))
     return figures
+
+
+def run_post(bench, *args, env=None):
+    """The post command of a bench, outside sign-off, with SIGNOFF_DIR only from env."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment.pop("SIGNOFF_DIR", None)
+    environment.update(env or {})
+    return subprocess.run([sys.executable, "-m", f"irvane.study.{bench}", *map(str, args)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def run_case(folder, name, fields, init=HSPICE):

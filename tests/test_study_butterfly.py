@@ -3,17 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from decks import run_post
 from irvane.study import butterfly, waves
 from irvane.study.waves import WaveError
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VDD    = 0.4
 MODES  = ("hold", "rbl0", "rbl1")
@@ -95,11 +91,7 @@ def write(path, sweeps):
 
 
 def run(*args, env=None):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.pop("SIGNOFF_DIR", None)
-    environment.update(env or {})
-    return subprocess.run([sys.executable, "-m", "irvane.study.butterfly", *map(str, args)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post("butterfly", *args, env=env)
 
 
 def printed(stdout):

@@ -118,32 +118,25 @@ def test_clean_run_has_no_miss(tmp_path):
     assert "14.5" in text
 
 
-@pytest.mark.parametrize("value, missed", [(149.9, True), (150.1, False)])
-def test_margin_just_past_the_row(tmp_path, value, missed):
-    figures = {("butterfly", "fs_125"): GOOD["butterfly"].replace("hold_snm_mv = 200.0",
-                                                                  f"hold_snm_mv = {value}")}
-    config, run = make_run(tmp_path, figures)
-    status, text = report(tmp_path, config, run)
+# one case each side of every bound: (bench, corner, figure, figure in GOOD, value, missed)
+BOUND_CASES = [
+    ("butterfly", "fs_125", "hold_snm_mv", "200.0", 149.9, True),
+    ("butterfly", "fs_125", "hold_snm_mv", "200.0", 150.1, False),
+    ("readlevel", "fs_125", "rbl_read0_mv", "1.0", 40.1, True),
+    ("readlevel", "fs_125", "rbl_read0_mv", "1.0", 39.9, False),
+    ("readlevel", "tt", "rbl_read1_mv", "399.0", 359.9, True),
+    ("readlevel", "tt", "rbl_read1_mv", "399.0", 360.1, False),
+]
+
+
+@pytest.mark.parametrize("bench, corner, figure, good, value, missed", BOUND_CASES)
+def test_figure_just_past_its_bound(tmp_path, bench, corner, figure, good, value, missed):
+    text = GOOD[bench].replace(f"{figure} = {good}", f"{figure} = {value}")
+    assert f"{figure} = {value}" in text
+    config, run = make_run(tmp_path, {(bench, corner): text})
+    status, report_text = report(tmp_path, config, run)
     assert status == 0
-    assert (["butterfly", "fs_125", "hold_snm_mv", f"{value:.1f}"] in misses_of(text)) == missed
-
-
-@pytest.mark.parametrize("value, missed", [(40.1, True), (39.9, False)])
-def test_read_of_zero_within_a_tenth_of_the_supply(tmp_path, value, missed):
-    figures = {("readlevel", "fs_125"): GOOD["readlevel"].replace("rbl_read0_mv = 1.0",
-                                                                  f"rbl_read0_mv = {value}")}
-    config, run = make_run(tmp_path, figures)
-    status, text = report(tmp_path, config, run)
-    assert (["readlevel", "fs_125", "rbl_read0_mv", f"{value:.1f}"] in misses_of(text)) == missed
-
-
-@pytest.mark.parametrize("value, missed", [(359.9, True), (360.1, False)])
-def test_read_of_one_within_a_tenth_of_the_supply(tmp_path, value, missed):
-    figures = {("readlevel", "tt"): GOOD["readlevel"].replace("rbl_read1_mv = 399.0",
-                                                              f"rbl_read1_mv = {value}")}
-    config, run = make_run(tmp_path, figures)
-    status, text = report(tmp_path, config, run)
-    assert (["readlevel", "tt", "rbl_read1_mv", f"{value:.1f}"] in misses_of(text)) == missed
+    assert ([bench, corner, figure, f"{value:.1f}"] in misses_of(report_text)) == missed
 
 
 def test_time_never_reached_is_a_miss(tmp_path):

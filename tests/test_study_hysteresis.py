@@ -2,17 +2,12 @@
 # test_study_hysteresis.py: ST thresholds from a triangle sweep
 # ------------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
+from decks import run_post
 from irvane.study import hysteresis, waves
 from irvane.study.waves import WaveError
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VDD   = 0.4
 EXACT = 1e-9
@@ -69,11 +64,7 @@ def near(value_mv):
 
 
 def run(*args, env=None):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.pop("SIGNOFF_DIR", None)
-    environment.update(env or {})
-    return subprocess.run([sys.executable, "-m", "irvane.study.hysteresis", *map(str, args)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post("hysteresis", *args, env=env)
 
 
 def refused(result):

@@ -5,11 +5,11 @@
 from .draw import Drawer, NFET, PFET, box, LICON
 from . import floorplan as fp
 from .stcell import (ACCESS_WIDTH, CORE_WIDTH, MARGIN, HALF_SPAN, OUT_NODE, IN_GATES, MID_NODE,
-                     RAIL_NODE, ACCESS_Y, Q_ROW_Y, N_ROW_Y, P_ROW_Y, QPIN_X, access, supplies)
+                     RAIL_NODE, ACCESS_Y, Q_ROW_Y, N_ROW_Y, P_ROW_Y, QPIN_X, access, outputs,
+                     supplies)
 
 # cell outline
-CELL  = fp.SIXTCELL
-WIDTH = CELL.width
+CELL = fp.SIXTCELL
 
 # columns of one half, from its output end
 GATE        = IN_GATES[0]
@@ -102,15 +102,4 @@ def _wire(d, x):
         d.mcon("Q", q_left, cy)
     d.rect("m1", "Q", box(q_left - 0.115, N_ROW_Y, q_left + 0.115, P_ROW_Y))
 
-    # QB joins its n and p nodes on met2 at the right end, clear of the Q pin
-    for cy in (N_ROW_Y, P_ROW_Y):
-        d.mcon("QB", qb_right, cy)
-        d.via1("QB", qb_right, cy)
-    d.mcon("QB", qb_right, QB_TRACK_Y, m1_vertical=False)
-    d.via1("QB", qb_right, QB_TRACK_Y, m2_vertical=False)
-    d.rect("m2", "QB", box(qb_right - 0.13, N_ROW_Y, qb_right + 0.13, P_ROW_Y))
-
-    # output pins on the edge shared with rf_rport
-    d.mcon("Q", x(QPIN_X), Q_TRACK_Y, m1_vertical=False)
-    fp.edge_pin(d, "Q", Q_TRACK_Y, x(QPIN_X) - 0.145, WIDTH)
-    fp.edge_pin(d, "QB", QB_TRACK_Y, qb_right - 0.16, WIDTH)
+    outputs(d, x)

@@ -172,6 +172,14 @@ def _wire(d, x):
     d.mcon("Q", q_left, Q_TRACK_Y)
     d.rect("m1", "Q", box(q_left - 0.115, N_ROW_Y, q_left + 0.115, P_ROW_Y))
 
+    outputs(d, x)
+    access(d, x)
+
+
+def outputs(d, x):
+    """QB join and the Q and QB edge pins, shared with rf_6tcell."""
+    qb_right = x(OUT_NODE, True)
+
     # QB joins its n and p nodes on met2 at the right end, clear of the Q pin
     for cy in (N_ROW_Y, P_ROW_Y):
         d.mcon("QB", qb_right, cy)
@@ -184,8 +192,6 @@ def _wire(d, x):
     d.mcon("Q", x(QPIN_X), Q_TRACK_Y, m1_vertical=False)
     fp.edge_pin(d, "Q", Q_TRACK_Y, x(QPIN_X) - 0.145, WIDTH)
     fp.edge_pin(d, "QB", QB_TRACK_Y, qb_right - 0.16, WIDTH)
-
-    access(d, x)
 
 
 def access(d, x):

@@ -2,7 +2,7 @@
 # Makefile: irvane rf8x8 views, tests and sign-off
 # ------------------------------------------------------------------------------
 
-PYTHON_SYSTEM ?= python3
+PYTHON_SYSTEM ?= /usr/bin/python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
 CELLS         := rf_stcell rf_rport rf_6tcell

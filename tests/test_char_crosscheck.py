@@ -12,10 +12,13 @@ from conftest import ROOT
 from decks import run_ngspice
 from irvane.char import liberty
 
-# IRVANE_LIB_DIR points the checks at another copy of the Liberty
+# IRVANE_LIB_DIR and IRVANE_FIGURES_DIR point the checks at other copies of the
+# Liberty and of the figures that the characteriser writes beside it
 CASES    = Path(ROOT) / "tests" / "cases"
 NETLISTS = Path(ROOT) / "build" / "extracted"
 LIBRARY  = Path(os.environ.get("IRVANE_LIB_DIR", Path(ROOT) / "lib")) / "rf8x8_tt.lib"
+FIGURES  = (Path(os.environ.get("IRVANE_FIGURES_DIR", Path(ROOT) / "build" / "lib"))
+            / "rf8x8_tt.figures")
 
 VDD     = 0.40
 SETTLED = 0.1
@@ -37,6 +40,15 @@ CAPACITANCE_SWEEP = 0.02
 CAPACITANCE_HAND  = 0.25
 LEAKAGE_SHARE     = (0.5, 1.0)
 ENERGY            = 0.10
+WRITE_TO_READ     = 0.03
+
+# The 1-to-Z delay is the small difference of two times near the middle of the RWL
+# ramp, so it agrees with the quasi-static figure less closely than the others.
+DISABLE_DELAY      = 0.30
+DISABLE_TRANSITION = 0.10
+
+# full length of a straight ramp over its 20 % to 80 % slew
+RAMP_PER_SLEW = 1 / 0.6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -53,6 +65,43 @@ def library():
     assert group.attributes["leakage_power_unit"] == "1pW"
     assert group.complex["capacitive_load_unit"] == [("1", "ff")]
     return group
+
+
+def read_figures(path):
+    """{(cell, figure): value} of a figures file; any other line fails."""
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        found = re.fullmatch(rf"(\w+) (\w+) = ({NUMBER})", line.strip())
+        assert found, f"{path.name} line {number} is not 'cell figure = value'"
+        key = (found[1], found[2])
+        assert key not in figures, f"{path.name} gives {key} twice"
+        figures[key] = float(found[3])
+    return figures
+
+
+@pytest.mark.parametrize("line", ["rf_stcell write_to_read_ns = 19O6",
+                                  "rf_stcell write_to_read_ns 1906",
+                                  "rf_stcell write_to_read_ns = 1906\nrf_stcell write_to_read_ns = 1907"],
+                         ids=["garbled", "no_sign", "twice"])
+def test_figures_refused(tmp_path, line):
+    path = tmp_path / "rf8x8_tt.figures"
+    path.write_text(f"# header\n{line}\n")
+    with pytest.raises(AssertionError):
+        read_figures(path)
+
+
+def test_figures_read(tmp_path):
+    path = tmp_path / "rf8x8_tt.figures"
+    path.write_text("# header\n\nrf_stcell write_to_read_0_ns = 1906.06\n")
+    assert read_figures(path) == {("rf_stcell", "write_to_read_0_ns"): 1906.06}
+
+
+@pytest.fixture(scope="module")
+def figures():
+    assert FIGURES.exists(), f"no characterisation figures at {FIGURES}"
+    return read_figures(FIGURES)
 
 
 def cell_pin(library, cell, pin):
@@ -122,6 +171,15 @@ def rport_run(library, tmp_path_factory):
     return {"sweep": sweep, "off_current": off[0],
             "rise_power": measured["energy_rise"] * 1e15,
             "fall_power": measured["energy_fall"] * 1e15}
+
+
+@pytest.fixture(scope="module")
+def disable_run(tmp_path_factory):
+    netlist = NETLISTS / "rf_rport.spice"
+    assert netlist.exists(), f"no extracted netlist at {netlist}"
+    measured, _ = run_deck(tmp_path_factory.mktemp("rf_rport_disable"),
+                           "crosscheck_disable.sp", {"NETLIST": str(netlist)})
+    return measured
 
 
 @pytest.fixture(scope="module")
@@ -236,6 +294,24 @@ def test_hold_shortened_disturbs(stcell_run, edge, value):
             or not written(stcell_run, f"hold_{edge}_short", value))
 
 
+# The settling of each node after each write is its last entry into the settled band
+# after WWL falls, measured here by .meas on the setup case. At tt both writes settle
+# within 0.3 % of each other, but in each the node that falls settles about 10 % later
+# than the one that rises, so the nodes tell the two writes apart.
+@pytest.mark.parametrize("pin", ["q", "qb"])
+@pytest.mark.parametrize("edge, value", EDGES, ids=["rise", "fall"])
+def test_write_to_read(stcell_run, figures, edge, value, pin):
+    settle = (stcell_run[f"settle_{edge}_{pin}"] - stcell_run["settle_close"]) * 1e9
+    assert figures["rf_stcell", f"write_to_read_{value}_{pin}_ns"] == pytest.approx(
+        settle, rel=WRITE_TO_READ)
+
+
+def test_write_to_read_worst_node(figures):
+    values = [figures["rf_stcell", f"write_to_read_{value}_{pin}_ns"]
+              for value in (0, 1) for pin in ("q", "qb")]
+    assert figures["rf_stcell", "write_to_read_ns"] == max(values)
+
+
 # ------------------------------------------------------------------------------
 # rf_rport internal energy
 # ------------------------------------------------------------------------------
@@ -250,3 +326,39 @@ def test_energy_cycle(library, rport_run):
     tables = read_power(library)
     figure = tables["rise_power"].middle() + tables["fall_power"].middle()
     assert figure == pytest.approx(rport_run["rise_power"] + rport_run["fall_power"], rel=ENERGY)
+
+
+# ------------------------------------------------------------------------------
+# rf_rport three-state disable
+# ------------------------------------------------------------------------------
+
+def disable_tables(library):
+    arcs = [arc for arc in liberty.timing_arcs("RBL", cell_pin(library, "rf_rport", "RBL"))
+            if arc.timing_type == "three_state_disable"]
+    assert len(arcs) == 1
+    return arcs[0].tables
+
+
+def quasi_static(measured, stack, slew):
+    """Delay and transition of the DC stack current laid over a straight RWL ramp, in ns.
+
+    RWL falls from the supply to 0 over the ramp, so a level of RWL is a time on it.
+    """
+    ramp = slew * RAMP_PER_SLEW
+    upper = (VDD - measured[f"{stack}_rwl_upper"]) / VDD * ramp
+    lower = (VDD - measured[f"{stack}_rwl_lower"]) / VDD * ramp
+    return lower - ramp / 2, lower - upper
+
+
+@pytest.mark.parametrize("edge, stack", [("rise", "zero"), ("fall", "one")],
+                         ids=["0_to_z", "1_to_z"])
+def test_disable_quasi_static(library, disable_run, edge, stack):
+    # a disabled stack must carry far less than the enabled one for the 10 % point to mean much
+    assert disable_run[f"{stack}_ratio"] > 100
+    tables = disable_tables(library)
+    delay = tables[f"cell_{edge}"]
+    slew = delay.index_1[len(delay.index_1) // 2]
+    expected_delay, expected_transition = quasi_static(disable_run, stack, slew)
+    assert delay.middle() == pytest.approx(expected_delay, rel=DISABLE_DELAY)
+    assert tables[f"{edge}_transition"].middle() == pytest.approx(expected_transition,
+                                                                 rel=DISABLE_TRANSITION)

@@ -245,6 +245,8 @@ def test_level_at():
     time = np.array([0.0, 1.0, 3.0])
     wave = np.array([0.0, 0.4, 0.0])
     assert measure.level_at(time, wave, 2.5) == near(0.1)
+    assert measure.level_at(time, wave, 0.0) == 0.0
+    assert measure.level_at(time, np.array([0.0, 0.4, 0.3]), 3.0) == 0.3
     with pytest.raises(MeasureError):
         measure.level_at(time, wave, 3.5)
     with pytest.raises(MeasureError):
@@ -305,6 +307,38 @@ def test_settling_time_late_glitch():
     assert measure.settling_time(time, wave, VDD, TOLERANCE, 0.5) == near(expected)
 
 
+def test_settling_time_leaves_band_twice():
+    # in at 1 + 0.2 / 0.3, out again at 2.5, in for good at 4 + 0.2 / 0.3
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    wave = np.array([0.9, 0.7, 0.4, 0.6, 0.7, 0.4, 0.4])
+    expected = 4.0 + (0.3 - 0.1) / 0.3 - 0.5
+    assert measure.settling_time(time, wave, 0.4, 0.1, 0.5) == near(expected)
+
+
+def test_settling_time_interpolated_inside_band():
+    # 0.25 out at 2 and 0.05 out at 3, so the 0.1 band is entered at 2 + 0.15 / 0.2
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 0.1, 0.15, 0.35, 0.4])
+    assert measure.settling_time(time, wave, 0.4, 0.1, 0.0) == near(2.75)
+    assert measure.settling_time(time, wave, 0.4, 0.1, 1.0) == near(1.75)
+
+
+def test_settling_time_sample_at_start():
+    # the sample at the start lies outside the band, so the entry after it counts
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.0, 0.5, 0.5])
+    assert measure.settling_time(time, wave, 0.5, 0.25, 1.0) == near(0.5)
+
+
+def test_settling_time_on_band_edge():
+    # Binary fractions keep the edge exact. A sample exactly on the edge is inside,
+    # so the band is entered at 2, not at 3.
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([1.0, 1.0, 0.75, 0.75, 0.5])
+    assert measure.settling_time(time, wave, 0.5, 0.25, 0.0) == near(2.0)
+    assert measure.settling_time(time[:4], wave[:4], 0.5, 0.25, 0.0) == near(2.0)
+
+
 def test_settling_time_never():
     time = np.array([0.0, 1.0, 2.0])
     wave = np.array([0.0, 0.2, 0.4 - 1.01 * TOLERANCE])
@@ -360,9 +394,11 @@ def test_boundary_exact_steps():
     assert works.calls - 2 == CLOSING
 
 
-def test_boundary_one_step_short():
+@pytest.mark.parametrize("good_above", [True, False])
+def test_boundary_one_step_short(good_above):
+    good, bad = (1.0, 0.0) if good_above else (0.0, 1.0)
     with pytest.raises(MeasureError):
-        measure.boundary(Step(EDGE, True), 1.0, 0.0, RESOLUTION, CLOSING - 1)
+        measure.boundary(Step(EDGE, good_above), good, bad, RESOLUTION, CLOSING - 1)
 
 
 def test_boundary_bad_start():

@@ -180,6 +180,26 @@ def test_single_lobe(stuck_side, s0, s1):
     assert figures["hold_snm_mv"] == 0.0
 
 
+def test_square_at_end_of_span():
+    # With Q held at the supply the QB sweep ends at k = QB - Q = 0, the end of the shared
+    # span. QB falls in a line from 0.3 to 0.7 of the supply, which it crosses at Q = QB =
+    # 0.5, so the s1 gap grows up to that end and is largest there, at 200 mV.
+    figures = measured(cell_sweeps("st", {"hold": (ramp(0.3, 0.7), stuck(VDD)),
+                                          "all": (step(0.5), step(0.5))}))
+    assert figures["hold_snm_s1_mv"] == near(200.0)
+    assert figures["hold_snm_s0_mv"] == 0.0
+
+
+def test_spans_touching_at_one_point():
+    # Q swept from 0.96 to 0.04 of the supply with QB held at 0, and QB swept from 0.04 to
+    # 0.96 with Q held at 0.08, share the one line k = -0.04 of the supply. There the two
+    # curves lie 0.04 of the supply apart in Q, so the s1 square is 16 mV.
+    a = [(0.04 * VDD, 0.0), (0.96 * VDD, 0.0)]
+    b = [(0.04 * VDD, 0.08 * VDD), (0.96 * VDD, 0.08 * VDD)]
+    figures = measured(cell_sweeps("st", {"hold": (a, b), "all": (step(0.5), step(0.5))}))
+    assert figures["hold_snm_s1_mv"] == near(16.0)
+
+
 def test_six_cell_figures():
     sweeps = healthy()
     sweeps.update(cell_sweeps("six", {"all": (step(0.5), step(0.5)),
@@ -223,6 +243,16 @@ def test_sweep_start_limit():
     assert measured(swept_start(0.04))["hold_snm_s1_mv"] == near(200.0)
     with pytest.raises(WaveError, match="st_hold_s1_qb_in"):
         measured(swept_start(0.06))
+
+
+def test_sweep_start_on_limit():
+    # a start exactly the reach away from its rail is still accepted
+    sweeps = healthy()
+    path = sweeps["st_hold_s0_q"]
+    sweeps["st_hold_s0_q"] = [(butterfly.REACH * VDD, path[0][1])] + path[1:]
+    _, data = columns(sweeps)
+    assert data["st_hold_s0_q_in"][0] == butterfly.REACH * VDD
+    assert butterfly.margins(data)["hold_snm_s0_mv"] == near(200.0)
 
 
 def test_sweep_from_the_other_state_refused():
@@ -273,6 +303,20 @@ def test_supply_must_hold():
     data["supply"] = np.linspace(VDD, 0.9 * VDD, data["supply"].size)
     with pytest.raises(WaveError, match="supply"):
         butterfly.margins(data)
+
+
+def test_supply_spread_on_limit():
+    # 0.4000059 V is a supply at which the spread lands exactly on its limit in binary
+    # floating point; a spread on the limit is accepted
+    _, data = columns(healthy())
+    middle, top = 0.4000059, 0.4004059059
+    level = np.full(data["supply"].size, middle)
+    level[-1] = top
+    assert np.ptp(level) == waves.SUPPLY_SPREAD * float(np.median(level))
+    assert waves.supply({"supply": level}) == middle
+    level[-1] = np.nextafter(top, 1.0)
+    with pytest.raises(WaveError, match="supply moves"):
+        waves.supply({"supply": level})
 
 
 # ------------------------------------------------------------------------------

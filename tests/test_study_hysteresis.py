@@ -135,6 +135,15 @@ def test_start_limit():
         hysteresis.figures(bench(start=0.06 * VDD)[1])
 
 
+@pytest.mark.parametrize("side", ["start", "end"])
+def test_limit_below_ground(side):
+    # the reach is a distance from 0 V, so a triangle that dips under ground counts too
+    assert hysteresis.figures(bench(**{side: -0.04 * VDD})[1])["hysteresis_mv"] == near(100.0)
+    word = "starts" if side == "start" else "ends"
+    with pytest.raises(WaveError, match=f"st_in {word}"):
+        hysteresis.figures(bench(**{side: -0.06 * VDD})[1])
+
+
 def test_reference_triangle_checked_too():
     time, data = bench()
     data["ref_in"] = triangle(peak=0.94 * VDD)[1]

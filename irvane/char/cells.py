@@ -444,11 +444,11 @@ def storage_cell(bench, corner):
                     trace, close = runs.setup(value, setup, clock_slew, data_slew, quiet)
                     t = trace.time
                     start = measure.crossing(t, trace.v("wwl"), vdd / 2, "fall", close - u)
-                    settle = max(
-                        measure.settling_time(t, trace.v("q"), value * vdd, SETTLED * vdd, start),
-                        measure.settling_time(t, trace.v("qb"), (1 - value) * vdd,
-                                              SETTLED * vdd, start))
-                    figures["write_to_read_ns"] = max(figures["write_to_read_ns"], settle * 1e9)
+                    for pin, level in (("q", value), ("qb", 1 - value)):
+                        settle = measure.settling_time(t, trace.v(pin), level * vdd,
+                                                       SETTLED * vdd, start) * 1e9
+                        figures[f"write_to_read_{value}_{pin}_ns"] = settle
+                        figures["write_to_read_ns"] = max(figures["write_to_read_ns"], settle)
 
     # pin capacitance in both directions and every legal state
     slew = slews[0]

@@ -1,4 +1,4 @@
-* crosscheck_rf_stcell.sp: setup and hold of WBL at falling WWL
+* crosscheck_rf_stcell.sp: setup, hold and settling of WBL at falling WWL
 * ------------------------------------------------------------------------------
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -100,6 +100,18 @@ bdev8  dev8  0  v=max(abs(v(q8)-v(qk0)), abs(v(qb8)-v(qbk0)))
 .meas tran hold_rise_short_departure max v(dev6) from={close-clock_ramp/2} to={stop}
 .meas tran hold_fall_at_departure    max v(dev7) from={close-clock_ramp/2} to={stop}
 .meas tran hold_fall_short_departure max v(dev8) from={close-clock_ramp/2} to={stop}
+
+* ------------------------------------------------------------------------------
+* settling after a write at the setup time
+* ------------------------------------------------------------------------------
+
+* WWL through 50 %, then the last entry of Q and QB into the band within 10 % of the
+* supply from their new rails
+.meas tran settle_close    when v(wwl)={supply/2} fall=1
+.meas tran settle_rise_q   when v(q1)={0.9*supply}  rise=last
+.meas tran settle_rise_qb  when v(qb1)={0.1*supply} fall=last
+.meas tran settle_fall_q   when v(q3)={0.1*supply}  fall=last
+.meas tran settle_fall_qb  when v(qb3)={0.9*supply} rise=last
 
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=8e-14
 

@@ -38,7 +38,7 @@ The project is built and tested with two commands.
 
 | Command | Result |
 |---|---|
-| `make` | a Python environment in build/venv, every layout in build/gds, every LEF in build/lef, the extracted netlists in build/extracted, Liberty in build/lib, Verilog models in build/verilog, an abutment array in build/abut, and a run-time copy of the kit's KLayout deck with its front-end rules on |
+| `make` | a Python environment in build/venv, every layout in build/gds, every LEF in build/lef, the extracted netlists in build/extracted, Liberty and the figures outside Liberty in build/lib, Verilog models in build/verilog, an abutment array in build/abut, and a run-time copy of the kit's KLayout deck with its front-end rules on |
 | `make test` | the project's pytest tests, the kit's full KLayout deck on every cell and on the abutment arrays (any marker fails), and `signoff run signoff/rf8x8.toml` |
 
 `make corners` runs the benches at the corners outside CI and writes doc/corners.rst (section 6.4). `bash .ci/run` runs `make` and `make test` on a fresh clone and prints the open rows of signoff/pending. The committed views in lef/, lib/ and cells/*.v must equal the rebuilt ones, which sign-off checks (Liberty figures within 1 %). After a change that moves them, `make update-views` copies the rebuilt LEF and Liberty over the committed files and regenerates the Verilog models from the new Liberty.
@@ -47,13 +47,15 @@ The project needs the tools below on PATH, with the SKY130A kit under `$PDK_ROOT
 
 | Tool | Use |
 |---|---|
-| python3 (3.11) with venv | PDKMaster generators, post-processing, LEF writer, tests |
+| /usr/bin/python3 (3.13) with venv | PDKMaster generators, post-processing, LEF writer, tests |
 | klayout | the kit's full DRC deck |
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF, logic, specification rows, faults |
 | ngspice 45 with libngspice | characterisation (irvane/char), and called by signoff |
 | iverilog | generated Verilog models in the tests |
 | magic, netgen | called by signoff |
 | make | the build |
+
+The project is run with Python 3.13, the interpreter of Debian 13 at /usr/bin/python3 (3.13.5 on this machine), which makes build/venv. The Makefile names it by path (PYTHON_SYSTEM), because the python3 first on PATH can be another version, such as the 3.11 of a pyenv install. `.ci/run` installs python3-venv when the venv module is missing and prints the interpreter's version in its log.
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
@@ -122,7 +124,7 @@ The table below gives the middle entry of each table (input slew 250 ns at tt an
 | rf_rport | Pin capacitance QB / RWL / RWLB / RBL (disabled) | 4.52 / 3.24 / 2.48 / 3.72 fF | 4.35 / 3.07 / 2.48 / 3.90 fF |
 | rf_rport | Leakage, mean of states | 0.73 pW | 0.11 pW |
 
-A write is closed by the falling WWL, but the storage nodes settle for longer than the setup time, because the ST latch regenerates slowly near 0.4 V. That settling is kept out of setup, so that the cell still fails 30 % short of its setup time, and is given as the write-to-read time: with WBL arriving at the setup time of the middle constraint entry, the time from WWL falling through 50 % until both Q and QB are within 10 % of the supply from their rails, the worse of the two written values. A read of a cell must not start earlier than that after its write.
+A write is closed by the falling WWL, but the storage nodes settle for longer than the setup time, because the ST latch regenerates slowly near 0.4 V. That settling is kept out of setup, so that the cell still fails 30 % short of its setup time, and is given as the write-to-read time: with WBL arriving at the setup time of the middle constraint entry, the time from WWL falling through 50 % until both Q and QB are within 10 % of the supply from their rails, the worse of the two written values. A read of a cell must not start earlier than that after its write. Liberty has no place for this figure, so the characteriser writes it, with the settling of each node after each write, to build/lib/rf8x8_tt.figures and rf8x8_ss.figures.
 
 ### 5.4 Verilog models
 
@@ -178,6 +180,17 @@ Each kind of bench figure is compared at tt with a second simulation or a hand c
 | Write time of rf_stcell, write of 1 / of 0 | The same column measured with TRIG and TARG on a difference node | 218.4 / 228.1 ns | 218.1 / 227.8 ns | 1 % |
 | Levels after a write | The rails | within 0.11 mV | | 4 mV |
 
+Two characterisation figures that sign-off does not simulate again are compared at tt in tests/test_char_crosscheck.py in the same way, against lib/rf8x8_tt.lib and build/lib/rf8x8_tt.figures. The disable arc of rf_rport is taken at the middle slew of 250 ns. Its second figure comes from a DC sweep of RWL, with RWLB as its complement, of the stack current into RBL held at mid-rail less the current with RBL at the driven rail, laid over the straight RWL ramp of the characteriser. The write-to-read time is measured again with .meas on the setup case of tests/cases/crosscheck_rf_stcell.sp, as the last entry of each node into its band. The table gives the figures of the runs on commit dba32fb.
+
+| Figure | Characteriser | Second | Bound |
+|---|---|---|---|
+| Disable of rf_rport, 0 to Z, delay / transition | -82.3 / 123.2 ns | -79.2 / 119.9 ns | 30 % / 10 % |
+| Disable of rf_rport, 1 to Z, delay / transition | -25.3 / 180.4 ns | -20.0 / 173.7 ns | 30 % / 10 % |
+| Write-to-read time of rf_stcell after a write of 1, Q / QB | 1,726 / 1,906 ns | 1,741 / 1,926 ns | 3 % |
+| Write-to-read time of rf_stcell after a write of 0, Q / QB | 1,901 / 1,737 ns | 1,924 / 1,754 ns | 3 % |
+
+The 1-to-Z delay is the difference of two nearly equal times on the 417 ns ramp, the 10 % point of the current at 183 ns and RWL at 50 % at 208 ns, so it agrees only within 21 %, while the 10 % point itself agrees within 3 %. Both writes settle within 0.3 % of each other at tt, but in each the node that falls settles about 10 % later than the one that rises, so the comparison node by node tells the two writes apart.
+
 ### 6.4 Corners
 
 `make corners` runs the four benches through signoff/rf8x8_corners.toml, which includes the sign-off configuration and adds ff, sf and fs at 25 °C and all five processes at -40 °C and 125 °C, all at 0.40 V. irvane/study/corners.py writes every figure at every corner into doc/corners.rst, with the run that made it, and lists the figures that miss the rows of the configuration. The run on commit 4b772af gives the misses below for rf_stcell and the read port, which stand in signoff/pending.
@@ -204,7 +217,7 @@ The budget for CI is 60 minutes on 2 cores. The step times below were measured b
 | `signoff run signoff/rf8x8.toml`, with the four benches at tt and ss and the cut_feedback fault | 123 s |
 | whole run | 759 s |
 
-The characterisation of one cell and corner took 217 to 222 s for rf_stcell and 101 to 106 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 18 s for rf_rport, which makes 105. The run of 8f49398 took 101 to 102 s for rf_stcell, and that rise has not been traced yet.
+The characterisation of one cell and corner took 217 to 222 s for rf_stcell and 101 to 106 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 18 s for rf_rport, which makes 105. The run of 8f49398 took 101 to 102 s for rf_stcell. The rise comes neither from the code nor from the netlist. The extracted netlist of rf_stcell is the same at both commits, and the rf_stcell tables of the Liberty committed at 8f49398 equal those built now to the last digit. On this machine on 2026-12-20, the characterisers of 8f49398 and of ef7a14f sent the same ngspice commands for the 774 runs. The latter differs from that of 4b772af only in the analysis of measure.py. Started together on rf_stcell at tt, they took 164 and 187 s of processor time in a first pair and 190 and 193 s in a second. The time therefore follows the machine and its load, which differed by a factor of two between the CI runs of 8f49398 and 4b772af. The characteriser prints the processor time of each cell and corner beside its wall time.
 
 ## 8. Status
 

@@ -206,18 +206,18 @@ The read holds within 10 % of the rail at every process corner at 25 °C and at 
 
 ## 7. CI time
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 4b772af under `taskset -c 0,1` with an empty HOME, on 2026-12-20, while other jobs ran on the other cores of the machine. Each step prints its own time in the CI log.
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 2cdb833 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 399 s |
-| of which characterisation, 6 cells and corners with 2 workers | 342 s |
-| pytest (542 tests, of which the bench cross-checks run ngspice) | 194 s |
-| full KLayout deck on the three cells and the two abutment arrays | 43 s |
-| `signoff run signoff/rf8x8.toml`, with the four benches at tt and ss and the cut_feedback fault | 123 s |
-| whole run | 759 s |
+| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 366 s |
+| of which characterisation, 6 cells and corners with 2 workers | 309 s |
+| pytest (564 tests, of which the cross-checks run ngspice) | 322 s |
+| full KLayout deck on the three cells and the two abutment arrays | 56 s |
+| `signoff run signoff/rf8x8.toml`, with the four benches at tt and ss and the cut_feedback fault | 145 s |
+| whole run | 889 s |
 
-The characterisation of one cell and corner took 217 to 222 s for rf_stcell and 101 to 106 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 18 s for rf_rport, which makes 105. The run of 8f49398 took 101 to 102 s for rf_stcell. The rise comes neither from the code nor from the netlist. The extracted netlist of rf_stcell is the same at both commits, and the rf_stcell tables of the Liberty committed at 8f49398 equal those built now to the last digit. On this machine on 2026-12-20, the characterisers of 8f49398 and of ef7a14f sent the same ngspice commands for the 774 runs. The latter differs from that of 4b772af only in the analysis of measure.py. Started together on rf_stcell at tt, they took 164 and 187 s of processor time in a first pair and 190 and 193 s in a second. The time therefore follows the machine and its load, which differed by a factor of two between the CI runs of 8f49398 and 4b772af. The characteriser prints the processor time of each cell and corner beside its wall time.
+The characterisation of one cell and corner took 167 to 196 s of processor time for rf_stcell and 93 to 111 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 17 s for rf_rport, which makes 105. The CI runs of 8f49398 and 4b772af took 101 to 102 s and 217 to 222 s for rf_stcell. That spread comes neither from the code nor from the netlist. The extracted netlist of rf_stcell is the same at every one of these commits, and the rf_stcell tables of the Liberty committed at 8f49398 equal those built now to the last digit. On this machine on 2026-12-20, the characterisers of 8f49398 and of ef7a14f sent the same ngspice commands for the 774 runs. The latter differs from that of 4b772af only in the analysis of measure.py. Started together on rf_stcell at tt, they took 164 and 187 s of processor time in a first pair and 190 and 193 s in a second. The time therefore follows the machine and its load. The characteriser prints the processor time of each cell and corner beside its wall time.
 
 ## 8. Status
 

@@ -81,13 +81,16 @@ def read_figures(path):
     return figures
 
 
-@pytest.mark.parametrize("line", ["rf_stcell write_to_read_ns = 19O6",
-                                  "rf_stcell write_to_read_ns 1906",
-                                  "rf_stcell write_to_read_ns = 1906\nrf_stcell write_to_read_ns = 1907"],
-                         ids=["garbled", "no_sign", "twice"])
-def test_figures_refused(tmp_path, line):
+REFUSED_FIGURES = {"garbled": "rf_stcell write_to_read_ns = 19O6",
+                   "no_sign": "rf_stcell write_to_read_ns 1906",
+                   "twice":   "rf_stcell write_to_read_ns = 1906\n"
+                              "rf_stcell write_to_read_ns = 1907"}
+
+
+@pytest.mark.parametrize("case", REFUSED_FIGURES)
+def test_figures_refused(tmp_path, case):
     path = tmp_path / "rf8x8_tt.figures"
-    path.write_text(f"# header\n{line}\n")
+    path.write_text(f"# header\n{REFUSED_FIGURES[case]}\n")
     with pytest.raises(AssertionError):
         read_figures(path)
 

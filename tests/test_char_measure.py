@@ -287,12 +287,19 @@ def test_settles_start_past_end():
         measure.settles(time, wave, VDD, TOLERANCE, 6.0)
 
 
-def test_settling_time_entry():
+# Falling from above: 0.2 V out at 2 and on target at 3, so the 0.1 V band is entered at
+# 2.5. Rising from below: 0.25 V out at 2 and 0.05 V out at 3, entered at 2 + 0.15 / 0.2.
+ENTRIES = {"falling": ([1.0, 0.8, 0.6, 0.4, 0.4], 2.5),
+           "rising":  ([0.0, 0.1, 0.15, 0.35, 0.4], 2.75)}
+
+
+@pytest.mark.parametrize("case", ENTRIES)
+def test_settling_time_entry(case):
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    wave = np.array([1.0, 0.8, 0.6, 0.4, 0.4])
-    # 0.2 V out at 2, 0 V out at 3, so the 0.1 V band is entered at 2.5
-    assert measure.settling_time(time, wave, 0.4, 0.1, 0.0) == near(2.5)
-    assert measure.settling_time(time, wave, 0.4, 0.1, 1.0) == near(1.5)
+    wave, entry = ENTRIES[case]
+    wave = np.array(wave)
+    assert measure.settling_time(time, wave, 0.4, 0.1, 0.0) == near(entry)
+    assert measure.settling_time(time, wave, 0.4, 0.1, 1.0) == near(entry - 1.0)
 
 
 def test_settling_time_already_settled():
@@ -313,14 +320,6 @@ def test_settling_time_leaves_band_twice():
     wave = np.array([0.9, 0.7, 0.4, 0.6, 0.7, 0.4, 0.4])
     expected = 4.0 + (0.3 - 0.1) / 0.3 - 0.5
     assert measure.settling_time(time, wave, 0.4, 0.1, 0.5) == near(expected)
-
-
-def test_settling_time_interpolated_inside_band():
-    # 0.25 out at 2 and 0.05 out at 3, so the 0.1 band is entered at 2 + 0.15 / 0.2
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    wave = np.array([0.0, 0.1, 0.15, 0.35, 0.4])
-    assert measure.settling_time(time, wave, 0.4, 0.1, 0.0) == near(2.75)
-    assert measure.settling_time(time, wave, 0.4, 0.1, 1.0) == near(1.75)
 
 
 def test_settling_time_sample_at_start():

@@ -233,3 +233,119 @@ The benches of this step, run at every corner by ``make corners`` on commit 4b77
      - The hysteresis analysis leaves out the lag figure with a note in that case and keeps every other error.
      - tests/test_study_hysteresis.py
 
+
+5. Review of the step 4 revision
+================================
+
+The plan was revised after step 1: the control cell was split into an address latch (rf_abuf) and a clock gate (rf_cgate), latch enables got a minimum pulse width, address setup moved to the rising edge, the CI budget was recounted and the read stage measured on extracted cells entered the access budget. One reviewer who had no part in the revision worked cases through it. The table below carries those findings into the project with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR11
+     - A bidirectional RBL pin on rf_olatch is a load that sign-off never drives, so the latch's only data input is never driven in the logic and arcs checks.
+     - high
+     - The holder is a separate three-state output (RBH), RBL stays a plain input, and the tiler joins the two in the block.
+     - signoff logic, liberty and arcs on rf_olatch
+     - Open. rf_olatch is the second half of step 4 and stands in signoff/pending (irvane:cell:rf_olatch).
+   * - DR12
+     - The access budget at tt sums to 2,900 ns of the 3,000 ns limit with RBL timed from an ideal enable, while a word-line edge of 0.5 to 1 us into eight 2.0 um gates delays RBL further.
+     - high
+     - The read path from RCLK to RBL is timed as soon as rf_wldrv exists. Above 2,500 ns at tt, RBL is split into two halves of four rows before the block is tiled.
+     - read-path bench (benches/readpath.sp); access bench, row access_tt
+     - Run. The read-path bench in the sign-off run of RUNREF gives RCLK to RBL of 2,782 ns (read of 1) and 2,264 ns (read of 0) at tt on extracted cells, so RBL is to be split. The row read_path_tt stands in signoff/pending until the split is built. The word-line edges add 11 to 12 % to the RBL stage, less than the 40 % of the finding.
+   * - DR13
+     - With RCLK tied to the inverse of WCLK, a read of the word written in the preceding phase starts while the cell still settles, so an access arc measured on settled data passes while RD latches stale data.
+     - high in that mode
+     - The access arc and the minimum RCLK high width are characterised on a read of the word written in the preceding phase.
+     - project block run per corner; block Liberty
+     - Open. It belongs to the block (steps 5 and 6) and stands in signoff/pending with the block rows.
+   * - DR14
+     - swap_word_lines rebuilds only layout and extraction, so the Icarus vector test keeps the vectors of the good block and passes. The budget left out block drc, lvs, pex and lef, re-extraction, pytest and model loading.
+     - medium
+     - The fault fails logic (rf8x8) only. The budget carries the missing rows, and step 5 times a phase first.
+     - [[fault]] swap_word_lines; CI step times in the README
+     - Open. It belongs to the block (step 5) and stands in signoff/pending (irvane:fault:swap_word_lines, irvane:review:R4_block_budget).
+   * - DR15
+     - Setup to the rising edge with hold to the falling edge cannot be checked by STA, and an address launched by a rising-edge register overwrites the previous word while both are met.
+     - medium
+     - WA, WEN, RA and REN are latched inside the block while their clock is low (rf_abuf and rf_cgate), so they have setup and hold at the rising edge only.
+     - signoff logic and arcs on rf_abuf and rf_cgate; block constraint points
+     - Covered for the cells. In the sign-off run of RUNREF, logic and arcs pass for rf_abuf and rf_cgate at tt and ss, with setup and hold of A and EN at the rising edge of CLK and the minimum low width of CLK, where sign-off finds each cell working 5 % past the Liberty figure and disturbed 30 % short of it. The block constraint points are open with R2.
+
+6. Review of the row-side circuits
+==================================
+
+The word-line driver of the plan was a NAND of three literals and the clock followed by an inverter, with the NAND output as RWLB. Runs at the real loads put RWL about 1,080 ns after the clock at tt, so the driver was changed: the literals of each side are combined first by a NAND3 and an inverter, which settle while the clock is low, and each clock edge then passes a NAND2 and at most one inverter (RWLB from its own NAND2, RWL and WWL each from a NAND2 and an inverter). The decode bus was placed over a channel at the left of the driver and control columns, with one met1 stripe per pin, instead of beside the column. One reviewer who had no part in the change read the plan and the change and worked cases through them on schematic runs of their own. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - A short clock low phase lets the old row fire again. From the latch opening, the combined literals take about 1.5 us at tt and 5 us at ss, while the clock gate passes the next rising edge in 0.3 to 0.4 us, so with 1.0 us low phases at tt the old word is overwritten and the old RWL still drives RBL. STA passes, because the address met its setup at the rising edge.
+     - high
+     - WCLK and RCLK carry a minimum low width in the block Liberty and the Verilog model, measured on the block with the old row watched.
+     - block constraint runs (steps 5 and 6)
+     - Open, irvane:review:P1_low_width.
+   * - P2
+     - The address setup to the rising edge is set by the decode, not by the closing latch. At tt an address that reaches rf_abuf 0.5 to 0.8 us before the edge is captured, but the old WWL stays above 200 mV for 1.34 us, so both words are written.
+     - medium
+     - The block setup of WA and RA is the decode time from the latch opening less the clock-gate delay, and each constraint run checks that the old row's word lines stay under 40 mV.
+     - block constraint points (step 5)
+     - Open, with R2 (irvane:review:R2_rising_setup).
+   * - P3
+     - One 1.5 um nfet holds an idle word line or clock line against 10 or 12 off pfet fingers. At fs the pfets leak enough when hot that the idle line rises to about 80 mV at 70 °C and 320 mV at 125 °C, which writes an idle cell in standby.
+     - medium
+     - The WWL and RWL inverters have two 1.5 um nfet fingers, and the CK inverter four against its 24 pfet fingers. In a run of the extracted cells at fs and 125 °C with 30 fF on each line, the idle WWL and RWL sat at 102.6 mV against 318.4 mV with one finger, and CK at 155.0 mV, where the enable latch of rf_cgate itself no longer holds its low level.
+     - a standby bench across temperature at fs (make corners)
+     - Fix applied. The bench is not written yet, irvane:review:P3_standby_bench.
+   * - P4
+     - The clock line also carries the clock inputs of the eight output latches and the junctions of the layout, which take the clock gate and the word-line driver over their tt budgets on schematic estimates.
+     - medium
+     - The stage delays are read from Liberty on extracted cells at a clock-line load that holds an allowance for the output latches, and the read-path bench carries the same allowance until rf_olatch exists.
+     - Liberty of rf_cgate and rf_wldrv; read-path bench
+     - Run. With 40 fF for the output latches on the read clock line, rf_cgate takes 607.8 ns into it at tt and rf_wldrv 759.9 ns to RWL and 631.0 ns to WWL, over their budgets, while RWLB holds at 487.8 ns (README, section 5.3). The misses stand in signoff/pending (irvane:budget:clock_gate, irvane:budget:word_line).
+   * - P5
+     - The word lines turn off more slowly than they turn on (WWL falls about 2 us after WCLK at tt on schematics), and RWL and RWLB switch up to several hundred ns apart, so a read port can stay on after the holder of the output latch drives RBL.
+     - low
+     - The turn-off delays are stated from Liberty and the WD hold of the block is taken from them. A port against holder case is run when rf_olatch exists.
+     - Liberty of rf_wldrv; output-latch bench (second half of step 4)
+     - Turn-off delays in the README. The fight case is open with rf_olatch (irvane:cell:rf_olatch).
+   * - P6
+     - The 0.65 um pfet fingers leak several times more per um than wide pfets, so the row side draws more standby current than the 64 storage cells.
+     - low
+     - The periphery's share of leakage is reported beside the array's.
+     - Liberty leakage of rf_wldrv, rf_abuf and rf_cgate
+     - Stated in the README.
+   * - P7
+     - The channel gives the gated read clock a route to the eight rows only, not to the output latches below the bit columns.
+     - low
+     - The tiler routes CK of the read clock gate to the output latches, and that route joins the clock-line load.
+     - block lvs (step 5)
+     - Open with the tiler, irvane:cell:rf8x8.
+   * - P8
+     - The next address reaches the decode while the clock is still high. No failure was found, but the margin rests on sizes.
+     - low, unconfirmed
+     - The block runs check that the old and next rows' word lines stay under 40 mV during the low phase.
+     - block runs (step 5)
+     - Open with the block, irvane:cell:rf8x8.
+   * - P9
+     - The change did not list every device size.
+     - low
+     - Every finger is listed with its width and gate in cells/rf_wldrv.spice, rf_abuf.spice and rf_cgate.spice, which lvs holds the layouts to.
+     - signoff lvs
+     - Covered by lvs of the three cells in the sign-off run of section 5 of the README.

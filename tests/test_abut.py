@@ -26,29 +26,49 @@ def _instances(path):
 def test_array_pitch_and_mirroring(gds_dir, tmp_path):
     out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=2)
     layout, placed = _instances(out)
-    assert len(placed) == 8
+    assert len(placed) == 2 * (1 + 2 * 2) + len(fp.CONTROL)
 
+    driver = um(fp.DRIVER_WIDTH)
     bit = um(fp.STCELL.width + fp.RPORT.width)
     height = um(fp.HEIGHT)
     stcells = sorted((t.disp.x, t.disp.y, t.is_mirror()) for n, t in placed if n == "rf_stcell")
-    assert stcells == [(0, 0, False), (0, 2 * height, True), (bit, 0, False), (bit, 2 * height, True)]
+    assert stcells == [(driver, 0, False), (driver, 2 * height, True),
+                       (driver + bit, 0, False), (driver + bit, 2 * height, True)]
 
     ports = sorted((t.disp.x, t.disp.y) for n, t in placed if n == "rf_rport")
-    assert ports[0] == (um(fp.STCELL.width), 0)
+    assert ports[0] == (driver + um(fp.STCELL.width), 0)
+
+    drivers = sorted((t.disp.x, t.disp.y, t.is_mirror()) for n, t in placed if n == "rf_wldrv")
+    assert drivers == [(0, 0, False), (0, 2 * height, True)]
 
 
-def _rail_labels(layers, low, high):
-    """Met1 pin labels between two heights, in nm."""
-    return {text for text, x, y in layers[MET1_PIN][1] if low < y < high}
+def test_control_column_under_the_drivers(gds_dir, tmp_path):
+    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=2)
+    _, placed = _instances(out)
+    height = um(fp.HEIGHT)
+    control = sorted(((t.disp.y, n, t.disp.x, t.is_mirror()) for n, t in placed
+                      if n in ("rf_abuf", "rf_cgate")), reverse=True)
+    # the first control row mirrors, so that it shares the VSS rail of row 0
+    expected = []
+    for k, record in enumerate(fp.CONTROL):
+        mirrored = k % 2 == 0
+        expected.append((-k * height if mirrored else -(k + 1) * height, record.name, 0, mirrored))
+    assert control == sorted(expected, reverse=True)
+
+
+def _rail_labels(layers, low, high, width):
+    """Met1 pin labels between two heights and left of a width, in nm."""
+    return {text for text, x, y in layers[MET1_PIN][1] if low < y < high and 0 <= x < width}
 
 
 def test_comparison_latch_takes_the_storage_place(gds_dir, tmp_path):
     out = abut.write_array(gds_dir, tmp_path / "rf_abut6t.gds", columns=2, rows=2,
                            bit=(fp.SIXTCELL, fp.RPORT))
     layout, placed = _instances(out)
-    assert sorted({name for name, _ in placed}) == ["rf_6tcell", "rf_rport"]
+    assert sorted({name for name, _ in placed}) == ["rf_6tcell", "rf_abuf", "rf_cgate",
+                                                    "rf_rport", "rf_wldrv"]
     ports = sorted((t.disp.x, t.disp.y) for n, t in placed if n == "rf_rport")
-    assert ports[0] == (um(fp.SIXTCELL.width), 0)
+    assert ports[0] == (um(fp.DRIVER_WIDTH + fp.SIXTCELL.width), 0)
 
 
 @pytest.mark.parametrize("storage", [fp.STCELL, fp.SIXTCELL], ids=lambda record: record.name)
@@ -58,18 +78,20 @@ def test_mirrored_row_shares_the_rail(gds_dir, tmp_path, rows, storage):
                            bit=(storage, fp.RPORT))
     _, layers = read_gds(out)
     height, rail = um(fp.HEIGHT), um(fp.RAIL_WIDTH)
-    width = 2 * um(fp.STCELL.width + fp.RPORT.width)
+    driver = um(fp.DRIVER_WIDTH)
+    full = driver + 2 * um(fp.STCELL.width + fp.RPORT.width)
     metal = layers[MET1][0].merged()
     well = layers[NWELL][0].merged()
 
-    for row in range(1, rows):
-        # one rail, labelled the same from both rows
+    # array rows span the whole width, control rows the driver column only
+    for row in range(1 - len(fp.CONTROL), rows):
+        width = full if row > 0 else driver
         shared = "VDD" if row % 2 else "VSS"
-        below = _rail_labels(layers, row * height - rail, row * height)
-        above = _rail_labels(layers, row * height, row * height + rail)
+        below = _rail_labels(layers, row * height - rail, row * height, width)
+        above = _rail_labels(layers, row * height, row * height + rail, width)
         assert below == above == {shared}, (row, below, above)
         band = kdb.Region(kdb.Box(0, row * height - rail, width, row * height + rail))
-        assert (band - metal).is_empty()
+        assert (band - metal).is_empty(), row
 
         # the two rows around a VDD rail sit in one n-well
         across = kdb.Region(kdb.Box(0, row * height - 1, width, row * height + 1))

@@ -176,6 +176,41 @@ def test_rising_checks(tmp_path):
     assert "$hold(posedge WWL, WBL, 0.091:0.091:1.091);" in lines
 
 
+def test_falling_edge_path(tmp_path):
+    change = ("timing_type : rising_edge;", "timing_type : falling_edge;")
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "ss").mkdir()
+    typical = tmp_path / "tt" / TT.name
+    maximum = tmp_path / "ss" / SS.name
+    for source, target in ((TT, typical), (SS, maximum)):
+        target.write_text(source.read_text().replace(*change))
+    status, out = generate(tmp_path, typical, maximum)
+    assert status == 0
+    assert "(WWL => Q)  = (0.141:0.141:1.141, 0.241:0.241:1.241);" in specify(out, "rf_stcell")
+
+
+def test_pulse_widths(tmp_path):
+    # both pulses of WWL, each named by the edge that opens it
+    def width(high, low):
+        return ('    pin (WWL) {\n      direction : input;\n      capacitance : 1;\n'
+                '      timing () {\n        related_pin : "WWL";\n'
+                '        timing_type : min_pulse_width;\n'
+                f'        rise_constraint (width) {{ index_1 ("1, 2, 3"); values ("{high}"); }}\n'
+                f'        fall_constraint (width) {{ index_1 ("1, 2, 3"); values ("{low}"); }}\n'
+                '      }\n    }\n')
+
+    old = "    pin (WWL) { direction : input; capacitance : 1; }\n"
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "ss").mkdir()
+    typical = edited(tmp_path / "tt", TT, (old, width("5, 6, 7", "8, 9, 10")))
+    maximum = edited(tmp_path / "ss", SS, (old, width("15, 16, 17", "18, 19, 20")))
+    status, out = generate(tmp_path, typical, maximum)
+    assert status == 0
+    lines = specify(out, "rf_stcell")
+    assert lines[-3:] == ["// least pulse widths", "$width(posedge WWL, 6:6:16);",
+                          "$width(negedge WWL, 9:9:19);"]
+
+
 def test_three_state_order(tmp_path):
     status, out = generate(tmp_path)
     assert status == 0

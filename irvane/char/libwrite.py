@@ -12,6 +12,11 @@ TEMPLATES = {
     "power": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
 }
 
+# written only for a library whose cells use them, so the other libraries keep their text
+OPTIONAL_TEMPLATES = {
+    "width": ("lu_table_template", ("related_pin_transition",)),
+}
+
 
 def _numbers(values):
     return ", ".join(f"{v:.6g}" for v in values)
@@ -30,9 +35,13 @@ def _table(name, table, indent):
     return lines
 
 
-def _template_lines():
+def _template_lines(cells):
+    used = {table.template for cell in cells for group in cell.arcs + cell.powers
+            for table in group.tables.values()}
+    templates = dict(TEMPLATES)
+    templates.update((name, entry) for name, entry in OPTIONAL_TEMPLATES.items() if name in used)
     lines = []
-    for name, (group, variables) in TEMPLATES.items():
+    for name, (group, variables) in templates.items():
         lines.append(f"  {group} ({name}) {{")
         for k, variable in enumerate(variables, start=1):
             lines.append(f"    variable_{k} : {variable};")
@@ -77,7 +86,7 @@ def write(path, corner, cells, header):
               "  default_input_pin_cap : 0;",
               "  default_output_pin_cap : 0;",
               "  default_leakage_power_density : 0;"]
-    lines += _template_lines()
+    lines += _template_lines(cells)
     for cell in cells:
         lines += _cell(cell)
     lines += ["}", ""]

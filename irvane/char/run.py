@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from irvane.char import cells, libwrite
+from irvane.char import cells, libwrite, periphery
 from irvane.char.bench import Bench, Corner
 
 LIMITS = "signoff/rf8x8.limits.toml"
@@ -24,6 +24,11 @@ CELLS = {
     "rf_rport": ("QB RWL RWLB RBL VDD VSS", ("QB", "RWL", "RWLB"), ("RBL",), cells.read_port),
     "rf_6tcell": ("WBL WBLB WWL Q QB VDD VSS", ("WBL", "WBLB", "WWL"), ("Q", "QB"),
                   cells.storage_cell),
+    "rf_wldrv": ("W0 W1 W2 WCK R0 R1 R2 RCK WWL RWL RWLB VDD VSS",
+                 ("W0", "W1", "W2", "WCK", "R0", "R1", "R2", "RCK"), ("WWL", "RWL", "RWLB"),
+                 periphery.word_line_driver),
+    "rf_abuf": ("A CLK AT AF VDD VSS", ("A", "CLK"), ("AT", "AF"), periphery.address_buffer),
+    "rf_cgate": ("EN CLK CK VDD VSS", ("EN", "CLK"), ("CK",), periphery.clock_gate),
 }
 
 

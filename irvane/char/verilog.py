@@ -20,7 +20,7 @@ TIME_UNIT = "1ns"
 RULE      = "// " + "-" * 78
 
 # timing types and the tables each one needs
-DELAYS      = ("combinational", "rising_edge")
+DELAYS      = ("combinational", "rising_edge", "falling_edge")
 THREE_STATE = ("three_state_enable", "three_state_disable")
 CHECKS      = {
     "setup_rising":  ("$setup", "posedge"),
@@ -30,6 +30,10 @@ CHECKS      = {
 }
 DELAY_TABLES      = ("cell_rise", "cell_fall")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+# a pulse width table is named by the edge that opens the pulse
+WIDTH       = "min_pulse_width"
+WIDTH_EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 
 BANNER    = re.compile(r"\A// -+\n// [\w.]+: (?P<description>[^\n]*)\n// -+\n")
 TIMESCALE = re.compile(r"^`timescale\s+1\s*ns\s*/", re.MULTILINE)
@@ -65,6 +69,10 @@ def _figures(library: liberty.Group, source: str, cell_name: str) -> Figures:
             needed = DELAY_TABLES
         elif arc.timing_type in CHECKS:
             needed = CONSTRAINT_TABLES
+        elif arc.timing_type == WIDTH:
+            needed = tuple(name for name in CONSTRAINT_TABLES if name in arc.tables)
+            if not needed:
+                raise GeneratorError(f"{where}: no rise_constraint or fall_constraint")
         else:
             raise GeneratorError(f"{where}: timing type is not known to {GENERATOR}")
 
@@ -101,10 +109,14 @@ def _specify(cell_name: str, typical: Figures, maximum: Figures,
                   for kind, related, pin in keys]
         raise GeneratorError(f"{cell_name}: the Liberty files disagree: {', '.join(listed)}")
     for key in sorted(typical):
+        kind, related, pin = key
         if typical[key][0] != maximum[key][0]:
-            kind, related, pin = key
             raise GeneratorError(f"{cell_name}: {related} -> {pin} {kind} has timing_sense "
                                  f"{typical[key][0]} in --typ and {maximum[key][0]} in --max")
+        if sorted(typical[key][1]) != sorted(maximum[key][1]):
+            raise GeneratorError(f"{cell_name}: {related} -> {pin} {kind} has "
+                                 f"{' and '.join(sorted(typical[key][1]))} in --typ and "
+                                 f"{' and '.join(sorted(maximum[key][1]))} in --max")
 
     for kind, related, pin in sorted(typical):
         for name in (related, pin):
@@ -119,8 +131,14 @@ def _specify(cell_name: str, typical: Figures, maximum: Figures,
 
     paths: Dict[Tuple[str, str], str] = {}
     checks: List[Tuple[Tuple[str, str, bool], str]] = []
+    widths: List[str] = []
     for key in sorted(typical):
         kind, related, pin = key
+        if kind == WIDTH:
+            for table, edge in WIDTH_EDGES.items():
+                if table in typical[key][1]:
+                    widths.append(f"$width({edge} {related}, {triplet(key, table)});")
+            continue
         if kind in DELAYS:
             delays = [triplet(key, "cell_rise"), triplet(key, "cell_fall")]
         elif kind == "three_state_enable":
@@ -165,6 +183,11 @@ def _specify(cell_name: str, typical: Figures, maximum: Figures,
             lines.append("")
         lines.append("        // larger of rise and fall constraint")
         lines += [f"        {line}" for _, line in sorted(checks)]
+    if widths:
+        if paths or checks:
+            lines.append("")
+        lines.append("        // least pulse widths")
+        lines += [f"        {line}" for line in widths]
     lines.append("    endspecify")
     return lines
 

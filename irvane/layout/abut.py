@@ -12,8 +12,11 @@ from . import floorplan
 from .postprocess import LayoutError, load_cell
 
 
-def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut", bit=floorplan.BIT):
-    """Tile the bit into columns x rows, odd rows mirrored to share rails."""
+def write_array(gds_dir, out_path, columns=2, rows=3, name="rf_abut", bit=floorplan.BIT,
+                driver=floorplan.WLDRV, control=floorplan.CONTROL):
+    """Tile the bit into columns x rows beside the driver column, with the control column
+    under the driver; row j sits at j cell heights and odd rows are mirrored, so that
+    neighbouring rows share a rail, the control rows (j < 0) included."""
     if columns < 2 or rows < 2:
         raise LayoutError("an abutment array needs at least two columns and two rows")
 
@@ -21,7 +24,10 @@ def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut", bit=floorp
     layout.dbu = 0.001
     top = layout.create_cell(name)
     cells = {}
-    for record in bit:
+    records = tuple(bit) + ((driver,) if driver else ()) + tuple(control)
+    for record in records:
+        if record.name in cells:
+            continue
         # keep the source layout referenced until its cell is copied
         source, source_cell = load_cell(Path(gds_dir) / f"{record.name}.gds", record.name)
         cell = layout.create_cell(record.name)
@@ -29,16 +35,25 @@ def write_array(gds_dir, out_path, columns=3, rows=3, name="rf_abut", bit=floorp
         cells[record.name] = cell
 
     height = round(floorplan.HEIGHT / layout.dbu)
+
+    def place(record, x, row):
+        if row % 2:
+            trans = kdb.Trans(0, True, x, (row + 1) * height)
+        else:
+            trans = kdb.Trans(0, False, x, row * height)
+        top.insert(kdb.CellInstArray(cells[record.name].cell_index(), trans))
+
+    start = round(driver.width / layout.dbu) if driver else 0
     for row in range(rows):
-        x = 0
+        if driver:
+            place(driver, 0, row)
+        x = start
         for _ in range(columns):
             for record in bit:
-                if row % 2:
-                    trans = kdb.Trans(0, True, x, (row + 1) * height)
-                else:
-                    trans = kdb.Trans(0, False, x, row * height)
-                top.insert(kdb.CellInstArray(cells[record.name].cell_index(), trans))
+                place(record, x, row)
                 x += round(record.width / layout.dbu)
+    for k, record in enumerate(control):
+        place(record, 0, -1 - k)
 
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))

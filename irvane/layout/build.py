@@ -3,17 +3,26 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import importlib
 import sys
 import time
 from pathlib import Path
 
-from . import draw, floorplan, lef, postprocess, rport, sixtcell, stcell
+from . import draw, floorplan, lef, postprocess
 
-GENERATORS = {module.CELL.name: module for module in (stcell, rport, sixtcell)}
+# generator module of each cell, imported only when its cell is built
+GENERATORS = {
+    "rf_stcell": "stcell",
+    "rf_rport":  "rport",
+    "rf_6tcell": "sixtcell",
+    "rf_wldrv":  "wldrv",
+    "rf_abuf":   "abuf",
+    "rf_cgate":  "cgate",
+}
 
 
 def build(name, out_dir):
-    generator = GENERATORS[name]
+    generator = importlib.import_module(f"{__package__}.{GENERATORS[name]}")
     record = generator.CELL
     library = draw.new_library(name)
     generator.draw(library)

@@ -47,6 +47,23 @@ BIT     = (STCELL, RPORT)
 STORAGE = (STCELL, SIXTCELL)
 
 # ------------------------------------------------------------------------------
+# periphery: driver column and control column, one width
+# ------------------------------------------------------------------------------
+
+DRIVER_WIDTH = 25.74
+
+WLDRV = Cell("rf_wldrv", DRIVER_WIDTH,
+             _signals("INPUT", "W0", "W1", "W2", "WCK", "R0", "R1", "R2", "RCK")
+             + _signals("OUTPUT", "WWL", "RWL", "RWLB") + SUPPLIES)
+ABUF  = Cell("rf_abuf", DRIVER_WIDTH,
+             _signals("INPUT", "A", "CLK") + _signals("OUTPUT", "AT", "AF") + SUPPLIES)
+CGATE = Cell("rf_cgate", DRIVER_WIDTH,
+             _signals("INPUT", "EN", "CLK") + _signals("OUTPUT", "CK") + SUPPLIES)
+
+# control column under the drivers, top first: WA[0:2], RA[0:2], then the two gates
+CONTROL = (ABUF,) * 6 + (CGATE,) * 2
+
+# ------------------------------------------------------------------------------
 # row
 # ------------------------------------------------------------------------------
 
@@ -116,3 +133,37 @@ def bitline(d, net, x):
 
 def edge_pin(d, net, y, left, right):
     d.rect("m1", net, box(left, y - EDGE_HALF, right, y + EDGE_HALF), pin=True)
+
+
+# ------------------------------------------------------------------------------
+# decode bus
+# ------------------------------------------------------------------------------
+
+# The tiler draws the bus as vertical met2 lines over the left of the driver and
+# control columns. Inside that channel a cell has no met2 or via1 of its own, and
+# its only met1 is the rails and one stripe per bus pin across the whole channel,
+# so a via1 on any track reaches exactly one pin.
+BUS_TRACKS   = 16
+BUS_PITCH    = 0.40
+BUS_FIRST_X  = 0.40
+BUS_LINE_HALF = 0.07
+CHANNEL_RIGHT = BUS_FIRST_X + (BUS_TRACKS - 1) * BUS_PITCH + 0.40
+STRIPE_HALF  = 0.13
+
+# stripe centre of every bus pin, unmirrored
+BUS_PINS = {
+    "rf_wldrv": {"W0": 0.75, "W1": 1.15, "W2": 1.55, "WCK": 1.95,
+                 "R0": 2.35, "R1": 2.75, "R2": 3.15, "RCK": 3.55},
+    "rf_abuf":  {"A": 2.24, "CLK": 1.40, "AT": 0.75, "AF": 3.10},
+    "rf_cgate": {"EN": 3.55, "CLK": 1.40, "CK": 3.10},
+}
+
+
+def bus_x(track):
+    return BUS_FIRST_X + track * BUS_PITCH
+
+
+def bus_stripe(d, net, y, right):
+    """Pin stripe of one bus pin, from the left edge across the channel to `right`."""
+    d.rect("m1", net, box(0.0, y - STRIPE_HALF, max(right, CHANNEL_RIGHT), y + STRIPE_HALF),
+           pin=True)

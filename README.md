@@ -4,19 +4,22 @@
 
 The rf8x8 is an 8-word by 8-bit register file for SKY130 with one write port and one read port, built to keep working with the supply near 0.40 V. Every bit is a latch of two cross-coupled Schmitt-trigger inverters (rf_stcell) with a decoupled three-state read port (rf_rport) beside it, so a read never loads the storage nodes. The leaf cells are custom blocks that are pitch-matched and tiled by abutment into one slice. Only two devices are used, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, both at L = 0.15 um.
 
-This revision holds the storage cell, the read port and a plain 6T comparison latch (rf_6tcell) with every view that sign-off reads: layout, schematic, LEF, Liberty at the tt and ss corners, and a Verilog model whose specify delays come from Liberty. Four benches measure the noise margins, the hysteresis, the read bit-line level and the write of the storage latches on extracted netlists. The word-line driver, write driver, output latch, address latches, clock gates and the tiled slice follow, and are listed in signoff/pending until they exist.
+This revision holds the storage cell, the read port, a plain 6T comparison latch (rf_6tcell), and the row side of the periphery: the word-line driver (rf_wldrv), the address latch and buffer (rf_abuf) and the clock gate (rf_cgate). Every cell has the views that sign-off reads: layout, schematic, LEF, Liberty at the tt and ss corners, and a Verilog model whose specify delays come from Liberty. Five benches measure the noise margins, the hysteresis, the read bit-line level, the write of the storage latches and the read path from RCLK to RBL on extracted netlists. The write driver, the output latch and the tiled slice follow, and are listed in signoff/pending until they exist.
 
 ## 2. Leaf cells
 
 Every cell is 4.30 um high, with VDD and VSS rails on met1 at the top and bottom edges, their own well and substrate taps, and the n-well band at the same height so that wells and rails continue across a shared edge. Rows are mirrored vertically in the slice. Bit lines run vertically on met2 and the word lines horizontally on met3, each cell drawing the tracks of its own word lines.
 
-The cells and their figures are listed below. The areas come from `signoff run signoff/rf8x8.toml` of 2026-12-20 (lvs figures), the kit cells from the sky130_fd_sc_hd LEF. rf_6tcell has the ports, pins, rails and outline of rf_stcell, so it can take the place of rf_stcell in the array for comparison.
+The cells and their figures are listed below. The areas come from `signoff run signoff/rf8x8.toml` of 2026-12-20 (lvs figures), the kit cells from the sky130_fd_sc_hd LEF. Each finger of a wide device is counted as a device. rf_6tcell has the ports, pins, rails and outline of rf_stcell, so it can take the place of rf_stcell in the array for comparison.
 
 | Cell | Devices | Size (um) | Area (um2) | Nearest kit cell |
 |---|---|---|---|---|
 | rf_stcell | 6 pfet 0.42 um, 6 lvt nfet 0.42 um, 2 lvt nfet 2.0 um | 4.92 x 4.30 | 21.156 | sky130_fd_sc_hd__dlxtp_1, 15.014 um2 |
 | rf_rport | 2 pfet 2.0 um, 2 lvt nfet 2.0 um | 3.81 x 4.30 | 16.383 | sky130_fd_sc_hd__einvp_1, 6.256 um2 |
 | rf_6tcell | 2 pfet 0.42 um, 2 lvt nfet 0.42 um, 2 lvt nfet 2.0 um | 4.92 x 4.30 | 21.156 | sky130_fd_sc_hd__dlxtp_1, 15.014 um2 |
+| rf_wldrv | 37 pfet 0.65 um, 8 lvt nfet 1.0 um, 20 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__and4_4, 11.261 um2, for each word line |
+| rf_abuf | 10 pfet 0.65 um, 6 lvt nfet 0.42 um, 2 lvt nfet 1.0 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlxbn_1, 18.768 um2 |
+| rf_cgate | 33 pfet 0.65 um, 6 lvt nfet 0.42 um, 16 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlclkp_1, 17.517 um2 |
 
 The pins of each cell are given in the table below.
 
@@ -28,9 +31,21 @@ The pins of each cell are given in the table below.
 | rf_rport | QB | met1 | input | left edge, shared with rf_stcell |
 | rf_rport | RWL, RWLB | met3 | input | horizontal tracks, full width |
 | rf_rport | RBL | met2 | output | vertical bit line, full height |
+| rf_wldrv | W0, W1, W2, WCK, R0, R1, R2, RCK | met1 | input | stripes across the decode-bus channel |
+| rf_wldrv | WWL, RWL, RWLB | met3 | output | horizontal tracks, to the right edge |
+| rf_abuf | A, CLK | met1 | input | stripes across the decode-bus channel |
+| rf_abuf | AT, AF | met1 | output | stripes across the decode-bus channel |
+| rf_cgate | EN, CLK | met1 | input | stripes across the decode-bus channel |
+| rf_cgate | CK | met1 | output | stripe across the decode-bus channel |
 | all | VDD, VSS | met1 | supply | top and bottom rails |
 
 WBL and WBLB are a complementary pair, and so are RWL and RWLB. The sign-off configuration declares both pairs with `legal`, and the Verilog models return an unknown value for the other combinations. Both latches power up with Q low.
+
+### 2.1 Driver and control columns
+
+rf_wldrv, rf_abuf and rf_cgate share one width, so that the word-line drivers form a column at the left of the rows and six rf_abuf and two rf_cgate stack under it with mirrored rails. The left 6.80 um of that column is the decode-bus channel. The tiler draws the bus there as sixteen vertical met2 lines at a 0.40 um pitch (floorplan.py), and joins each pin with one via1 where its line crosses the pin's met1 stripe. Inside the channel a cell has no met2 or via1 of its own and no met1 but its rails and one stripe per bus pin across the whole channel, so the literal of each address bit in each row (true or complement line) is chosen only by where the tiler places that via. The word lines leave rf_wldrv on the met3 tracks of rf_stcell and rf_rport. rf_stcell carries WWL and rf_rport carries RWL and RWLB, so the tiler joins each track across the cell that does not draw it.
+
+The literals of each side settle while the clock is low, so rf_wldrv combines them first (a NAND3 and an inverter) and each clock edge passes only a NAND2 and at most one inverter. RWLB is driven by its own NAND2, and RWL and WWL each by a NAND2 and an inverter. rf_abuf is a static latch, transparent while CLK is low, with an inverter onto each of its two bus lines. rf_cgate latches EN while CLK is low and drives CK = CLK & EN through a NAND2 and an inverter. Wide pfets are drawn as 0.65 um fingers, where pfet_01v8 carries the most current per um at 0.40 V (12 nA/um at tt against 4.7 nA/um at 4 um). Each line inverter holds its idle line with at least two nfet fingers, because the off pfet fingers leak enough at fs when hot to lift a line held by one (finding P3 of doc/design_review.rst).
 
 ## 3. Building and testing
 
@@ -61,13 +76,13 @@ The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off.
 
 ## 4. Layout flow
 
-Each cell is generated in Python with PDKMaster 0.12.1 and the technology of c4m-pdk-sky130 0.2.7 (irvane/layout/stcell.py, sixtcell.py and rport.py). The generator builds the cell's circuit and places its devices, contacts and wires through the PDKMaster layouter. The schematics in cells/ are written by hand and are never derived from the layout.
+Each cell is generated in Python with PDKMaster 0.12.1 and the technology of c4m-pdk-sky130 0.2.7 (irvane/layout/stcell.py, sixtcell.py, rport.py, wldrv.py, abuf.py and cgate.py), and every generator takes its outline, rails, tracks and pin places from the cell records of irvane/layout/floorplan.py. The generator builds the cell's circuit and places its devices, contacts and wires through the PDKMaster layouter. The schematics in cells/ are written by hand and are never derived from the layout.
 
 The GDS that this stack writes for sky130A needs one post-processing step (irvane/layout/postprocess.py), because it writes taps on diff (65/20) instead of tap (65/44), draws no npc (95/20) and writes no cell boundary (235/4). The step moves diffusion that touches no poly to tap, adds npc with 0.1 um enclosure over every poly contact, raises the lvtn enclosure of every lvt gate to 0.18 um (rule lvtn.4b, where the stack draws 0.125 um along the width), and writes the boundary. The stack has no LEF writer, so irvane/layout/lef.py writes the abstract from the finished GDS.
 
 c4m-flexcell 0.4.7 is installed with the stack but not used. It builds only fixed-height row cells (5.6 um), and its generators reject a 0.42 um lvt nfet.
 
-The kit's KLayout deck, sky130A.lydrc, is shipped with its front-end switch off, and the sign-off deck leaves out rules such as lvtn.4b and n/psdm.8 that this layout style can break. `make` therefore writes a copy with the switch on into build/drc, and `make test` runs it on every cell. It also runs on two abutment arrays of three bits by three rows (irvane/layout/abut.py), one with rf_stcell and one with rf_6tcell beside rf_rport, with every other row mirrored so that neighbouring rows share a rail, because sign-off judges abutment only for row cells.
+The kit's KLayout deck, sky130A.lydrc, is shipped with its front-end switch off, and the sign-off deck leaves out rules such as lvtn.4b and n/psdm.8 that this layout style can break. `make` therefore writes a copy with the switch on into build/drc, and `make test` runs it on every cell. It also runs on two abutment arrays (irvane/layout/abut.py), one with rf_stcell and one with rf_6tcell beside rf_rport, because sign-off judges abutment only for row cells. Each holds three rows of rf_wldrv and two bits, with the control column of six rf_abuf and two rf_cgate under the driver column, and every other row mirrored so that neighbouring rows share a rail.
 
 ## 5. Characterisation
 
@@ -82,7 +97,15 @@ The index grids are sized for 0.40 V and scale with the corner, as given below.
 | tt | tt | 0.40 V | 25 °C | 20, 70, 250, 900, 3000 | 1, 2, 5, 12, 30 | 1, 4, 12, 40, 120 |
 | ss | ss | 0.40 V | 25 °C | 80, 280, 1000, 3600, 12000 | 1, 2, 5, 12, 30 | 1, 4, 12, 40, 120 |
 
-The constraint tables use the first, middle and last slew of the grid for both WWL and WBL.
+The periphery cells take the same slews and the loads below at both corners, which bracket the real load of every line they drive (section 5.3).
+
+| Cell | Outputs | Loads (fF) |
+|---|---|---|
+| rf_wldrv | WWL, RWL, RWLB | 4, 12, 24, 38, 60 |
+| rf_abuf | AT, AF | 2, 5, 12, 30, 60 |
+| rf_cgate | CK | 20, 50, 100, 200, 300 |
+
+The constraint tables use the first, middle and last slew of the grid for both the clock and the data pin. rf_abuf and rf_cgate are latches on the inverse of CLK, so A and EN have setup and hold at the rising edge of CLK, where the latch closes, and CLK carries a minimum low pulse width (a min_pulse_width group with a fall_constraint, as the kit's latches write it).
 
 ### 5.2 Definitions
 
@@ -97,6 +120,8 @@ The figures of the Liberty files are defined as follows.
 | Three-state disable | From RWL falling through 50 % until the conduction current of the driving stack into RBL, held at VDD/2, has fallen to 10 % of its value. A run with RBL held at the driven rail, where the stack carries no current, is subtracted, because the RWL and RWLB edges couple into RBL about as strongly as the stack drives it. The transition is the time from 90 % to 10 % of that current. The delays are negative, because the stack is off before RWL has fallen halfway. Sign-off does not simulate these arcs. |
 | Pin capacitance | Charge that the input source delivers over a ramp of the smallest slew and the settling after it, less its steady current, divided by VDD. The larger value over the legal states of the other inputs is written, for rise and fall apart. WBL and WBLB are measured with WWL low, and RBL with the port disabled. |
 | Leakage | Power of the supply and of every input source, at gmin 1e-15. rf_stcell with WWL low gives the mean over both stored values, and the cell figure is the mean over the listed states. |
+| Setup and hold of A and EN | As for WBL, against CLK rising through 50 %. The stored value is judged on AT and AF, or on CK while CLK stays high, and the hold tables are named by the edge of the data. |
+| Minimum low width of CLK | Least low pulse of CLK, from 50 % to 50 %, after which the outputs settle to the value waiting at the data pin, the worse of both values. Bisected and written with the margin of setup, so that the cell works at the figure and fails 30 % short of it. |
 | Internal energy | Energy from VDD over the output edge, less the mean of the steady power before and after it over the same window, and less C·VDD² of the load for a rising output. The energy of rf_stcell is written on Q only, so that a write is counted once. |
 
 ### 5.3 Figures
@@ -126,21 +151,63 @@ The table below gives the middle entry of each table (input slew 250 ns at tt an
 
 A write is closed by the falling WWL, but the storage nodes settle for longer than the setup time, because the ST latch regenerates slowly near 0.4 V. That settling is kept out of setup, so that the cell still fails 30 % short of its setup time, and is given as the write-to-read time: with WBL arriving at the setup time of the middle constraint entry, the time from WWL falling through 50 % until both Q and QB are within 10 % of the supply from their rails, the worse of the two written values. A read of a cell must not start earlier than that after its write. Liberty has no place for this figure, so the characteriser writes it, with the settling of each node after each write, to build/lib/rf8x8_tt.figures and rf8x8_ss.figures.
 
+The periphery cells are judged at the loads of the lines they drive in the slice, listed in the table below. Each load is the pin capacitance of the cells on the line, from Liberty, plus the wire from the nominal extract style of the kit's Magic tech file (benches/readpath.sp gives the figures per um). The read clock line also carries an allowance of 40 fF for the clock inputs of the eight output latches, which are not drawn yet.
+
+| Line | Driver | Load at tt / ss |
+|---|---|---|
+| Read clock | rf_cgate CK | 8 rf_wldrv RCK inputs, 64.5 um of met2, 40 fF: 205.6 / 202.3 fF |
+| Write clock | rf_cgate CK | 8 rf_wldrv WCK inputs, 64.5 um of met2: 75.0 / 73.8 fF |
+| RWLB, RWL | rf_wldrv | 8 rf_rport inputs, met3 over 8 rf_stcell: 26.5 / 26.5 fF and 34.6 / 33.3 fF |
+| WWL | rf_wldrv | 8 rf_stcell inputs, met3 over 8 rf_rport: 40.1 / 39.4 fF |
+| Read address | rf_abuf AT, AF | 4 rf_wldrv R0 inputs, 64.5 um of met2: 42.4 / 42.2 fF |
+
+The stage delays at those loads, read from lib/rf8x8_tt.lib and rf8x8_ss.lib by `python -m irvane.study.stages` (bilinear, refused outside the grid), are given below, with the clock edge at 70 ns at tt and 280 ns at ss and each word line driven by the CK edge it gets. The budgets are those of the access time at tt, about four times longer at ss. The stages over budget stand in signoff/pending.
+
+| Stage | tt | ss | Budget at tt / ss |
+|---|---|---|---|
+| rf_cgate, CLK to CK rising, read clock line | 607.8 ns | 2,018.6 ns | about 400 / 1,600 ns |
+| rf_cgate, CLK to CK rising, write clock line | 439.6 ns | 1,555.2 ns | about 400 / 1,600 ns |
+| rf_wldrv, RCK to RWLB falling | 487.8 ns | 1,613.8 ns | about 500 / 2,000 ns |
+| rf_wldrv, RCK to RWL rising | 759.9 ns | 2,449.1 ns | about 500 / 2,000 ns |
+| rf_wldrv, WCK to WWL rising | 631.0 ns | 2,105.3 ns | about 500 / 2,000 ns |
+| rf_abuf, CLK falling to AT, rise / fall | 2,595 / 1,775 ns | 15,171 / 6,410 ns | |
+| rf_abuf, CLK falling to AF, rise / fall | 2,178 / 3,232 ns | 9,225 / 17,881 ns | |
+
+RWLB enables the pull-up of the read port, which is the slower read (section 6.2), so it takes the widest NAND2 and holds its budget. The clock line is dominated by the RCK inputs of the eight drivers (18.6 fF each), where the two NAND2 of each row take the clock on 9 um of nfet gate and three pfet fingers. The address latch is slow because its storage node falls through two series 0.42 um nfets and carries the latch and a bus buffer. Its delay falls in the clock's low phase and so sets the minimum low width of the block clocks (finding P1 of doc/design_review.rst), not the access time.
+
+The latch figures of the two control cells, the middle entries of their tables, are listed below.
+
+| Cell | Figure | tt | ss |
+|---|---|---|---|
+| rf_abuf | Setup of A to CLK rising, rise / fall | 1,374 / 1,045 ns | 9,633 / 3,287 ns |
+| rf_abuf | Hold of A, rise / fall | -610 / -803 ns | -4,487 / -2,457 ns |
+| rf_abuf | Minimum low width of CLK | 1,496 ns | 9,784 ns |
+| rf_cgate | Setup of EN to CLK rising, rise / fall | 1,093 / 1,003 ns | 7,809 / 5,207 ns |
+| rf_cgate | Hold of EN, rise / fall | -918 / -632 ns | -6,439 / -2,117 ns |
+| rf_cgate | Minimum low width of CLK | 1,272 ns | 8,317 ns |
+| rf_wldrv | Pin capacitance RCK / WCK / R0 / W0 | 18.6 / 7.3 / 6.5 / 3.8 fF | 18.2 / 7.2 / 6.4 / 3.8 fF |
+| rf_abuf | Pin capacitance A / CLK | 3.6 / 5.8 fF | 3.5 / 5.8 fF |
+| rf_cgate | Pin capacitance EN / CLK | 7.1 / 18.9 fF | 7.0 / 18.4 fF |
+| rf_wldrv, rf_abuf, rf_cgate | Leakage, mean of states | 55.8, 8.6, 49.1 pW | 9.0, 1.4, 8.0 pW |
+
+The row side of one slice (eight rf_wldrv, six rf_abuf, two rf_cgate) thus leaks about 600 pW at tt, three times the 64 storage cells and read ports (about 200 pW), because its many 0.65 um pfet fingers leak more per um than wide devices (finding P6).
+
 ### 5.4 Verilog models
 
-The behavioural models are written by hand in irvane/char/models. irvane/char/verilog.py adds to each a specify block taken from the committed Liberty files and writes cells/NAME.v. Each delay, setup and hold is the middle entry of its table, as a min:typ:max triplet with min and typ from tt and max from ss. Setup and hold take the larger of the rise and fall constraint.
+The behavioural models are written by hand in irvane/char/models. irvane/char/verilog.py adds to each a specify block taken from the committed Liberty files and writes cells/NAME.v. Each delay, setup and hold is the middle entry of its table, as a min:typ:max triplet with min and typ from tt and max from ss. Setup and hold take the larger of the rise and fall constraint. The latches of rf_abuf and rf_cgate are transparent while CLK is low, so their setup and hold are checked against posedge CLK, and the minimum low width of CLK is a $width check on negedge CLK. The opening of a latch (CLK falling to AT and AF) is written as a path from CLK.
 
 ## 6. Benches
 
 ### 6.1 Method
 
-Four benches in benches/ measure the storage latches and the read bit line. Each is a plain ngspice deck that sign-off runs at every corner of its configuration on the extracted netlists, with the models, temperature, supply and cells in front of it, and each prints its figures as name = number. The butterfly and hysteresis benches write their waveforms, and irvane/study/butterfly.py and hysteresis.py compute the figures from them. Every bench sets gmin to 1e-15, because the default of 1e-12 carries as much current as the devices at -40 °C.
+Five benches in benches/ measure the storage latches, the read bit line and the read path. Each is a plain ngspice deck that sign-off runs at every corner of its configuration on the extracted netlists, with the models, temperature, supply and cells in front of it, and each prints its figures as name = number. The butterfly, hysteresis and read-path benches write their waveforms, and irvane/study/butterfly.py, hysteresis.py and readpath.py compute the figures from them. Every bench sets gmin to 1e-15, because the default of 1e-12 carries as much current as the devices at -40 °C.
 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
 | butterfly | rf_stcell and rf_6tcell, each alone and with rf_rport enabled and RBL at 0 or at VDD, bit lines holding the opposite data | For each stored state, Q forced in one instance and QB in another, each by a ramp of 1 s from the stored state to the other rail | hold_snm_mv, read_snm_mv, and the same with _6t, the lesser of the two states, and each state apart |
 | hysteresis | rf_stcell with Q forced, and a plain inverter of minimum devices on the same node | Triangle from 0 to VDD and back, 1 s per half at 0.40 V and e times slower for every 40 mV below | rising_mv, falling_mv, hysteresis_mv, hysteresis_lag_mv |
 | readlevel | Eight rf_rport on one RBL with 10 fF, one enabled and seven disabled holding the opposite value, a column for each read value | RWL and RWLB switched at 100 ns with 10 ns edges, RBL starting at the opposite rail, 10 ms window | rbl_read1_mv, rbl_read0_mv at the end of the window, read1_ns and read0_ns from the enable edge to RBL at 50 %, drift over the last fifth |
+| readpath | rf_cgate with EN high, its clock line with 64.5 um of met2 and 40 fF for the output latches, eight rf_wldrv rows on it (row 0 selected), an 8 by 8 array of rf_rport with the met3 of each row over its rf_stcell, and one RBL column with 10 fF, the seven unselected ports holding the opposite value | RCLK rising with a 70 ns edge, 20 us high and 40 us low, a read of 1 and then of 0, RBL starting at the opposite rail | rclk_rbl1_ns, rclk_rbl0_ns and their worse, rclk_rbl_ns, from RCLK at 50 % to RBL at 50 %, and the stage times clk_ck, ck_rwlb and ck_rwl with the slews of CK, RWLB and RWL |
 | write | A column of eight rf_stcell, and one of eight rf_6tcell, driven by a pair of inverters of 2.0 um devices (the planned write driver) | WD set 590 us ahead of a 300 us WWL pulse, a write of 1 and then of 0 into a cell whose column holds the opposite data | write1_ns, write0_ns from WWL at 50 % to Q crossing QB, and Q and QB 1 us after WWL falls through 50 %, with _6t for rf_6tcell |
 
 The butterfly margin of a state is the side of the largest square that fits in that state's lobe, found along the lines QB - Q = k. A butterfly whose curves leave no lobe for a state gives 0 mV, and data that cannot be read stops the run with an error. The hysteresis thresholds are the input levels at which the output crosses half the supply while the triangle rises and while it falls. The plain inverter has no hysteresis of its own, so its difference of thresholds is the lag of the triangle. The sweeps run with backward Euler, because the second-order methods overshoot by several mV when a node switches within one time step.
@@ -164,6 +231,17 @@ The figures below were printed by the sign-off run in `bash .ci/run` on commit 4
 | Q and QB 1 us after a write of 1, rf_stcell | 400.0 / -0.1 mV | 400.0 / -15.3 mV | on the new side of 200 mV |
 
 The read margin equals the hold margin, because rf_rport loads QB with gates only. The ST latch holds about 1.5 times the margin of the 6T latch at both corners. Its write takes 1.3 to 1.4 times as long as that of the 6T latch. At tt it takes about twice as long as with ideal bit lines, because the planned driver lets the low bit line rise during the write (finding F5 of doc/design_review.rst).
+
+The read-path bench gave the figures below in the sign-off run of RUNREF. Its row read_path_tt bounds RCLK to RBL at 2,500 ns at tt, above which RBL is split into two halves of four rows before the block is tiled (finding DR12). The read of 1 takes 2,782 ns, so the row misses and stands in signoff/pending, and the split falls to the output latch and the tiler.
+
+| Figure | tt | ss |
+|---|---|---|
+| RCLK to RBL, read of 1 / read of 0 | 2,782 / 2,264 ns | 8,423 / 7,536 ns |
+| RCLK to CK (rf_cgate into the read clock line) | 567 ns | 1,760 ns |
+| CK to RWLB / CK to RWL (rf_wldrv) | 477 / 763 ns | 1,544 / 2,453 ns |
+| RWLB or RWL to RBL, read of 1 / read of 0 | 1,739 / 935 ns | 5,119 / 3,321 ns |
+
+The last row is the remainder of the path. Against the read times of the readlevel bench from an ideal enable (1,565 and 832 ns at tt), the word-line edges of 325 and 194 ns (20 to 80 %) add 11 and 12 %, less than the 40 % that finding DR12 allowed for. With the output latch of about 400 ns still to come, the access time at tt would be near 3,200 ns against the limit of 3,000 ns without the split.
 
 ### 6.3 Cross-checks
 
@@ -190,6 +268,13 @@ Two characterisation figures that sign-off does not simulate again are compared 
 | Write-to-read time of rf_stcell after a write of 0, Q / QB | 1,901 / 1,737 ns | 1,924 / 1,754 ns | 3 % |
 
 The 1-to-Z delay is the difference of two nearly equal times on the 417 ns ramp, the 10 % point of the current at 183 ns and RWL at 50 % at 208 ns, so it agrees only within 21 %, while the 10 % point itself agrees within 3 %. Both writes settle within 0.3 % of each other at tt, but in each the node that falls settles about 10 % later than the one that rises, so the comparison node by node tells the two writes apart.
+
+The read-path figure is compared at tt with the sum of the Liberty arcs of its three stages in tests/test_readpath_crosscheck.py, each arc read at the load and input slew that the bench gives it: rf_cgate CLK to CK into the read clock line, rf_wldrv RCK to RWLB (read of 1) or to RWL (read of 0), and the rf_rport enable arc into seven disabled ports and 10 fF. The sum is held within 20 % and each stage within 30 %, so a stage or a path off by a factor of 2 fails. The figures below come from the bench output of the sign-off run of RUNREF and lib/rf8x8_tt.lib.
+
+| Read | Bench, gate / driver / port | Liberty, gate / driver / port | Bench total | Liberty sum |
+|---|---|---|---|---|
+| 1 | 567 / 477 / 1,739 ns | 608 / 457 / 1,696 ns | 2,782 ns | 2,761 ns |
+| 0 | 565 / 764 / 935 ns | 608 / 728 / 932 ns | 2,264 ns | 2,268 ns |
 
 ### 6.4 Corners
 

@@ -9,14 +9,17 @@ XKN   clkb CLK  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XKP   clkb CLK  VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
 
 * input clocked inverter, on while CLK is low
-XIP0  ia   A    VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
-XIP1  n1   CLK  ia  VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
-XIN1  n1   clkb ib  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XIN0  ib   A    VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XIP0A ia   A    VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XIP0B ia   A    VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XIP1A n1   CLK  ia  VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XIP1B n1   CLK  ia  VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XIN1  n1   clkb ib  VSS sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15
+XIN0  ib   A    VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15
 
 * storage inverter
-XQN   q    n1   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XQP   q    n1   VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XQN   q    n1   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15
+XQP0  q    n1   VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
+XQP1  q    n1   VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15
 
 * feedback clocked inverter, on while CLK is high
 XFP0  fa   q    VDD VDD sky130_fd_pr__pfet_01v8     w=0.65 l=0.15

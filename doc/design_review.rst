@@ -260,7 +260,7 @@ The plan was revised after step 1: the control cell was split into an address la
      - high
      - The read path from RCLK to RBL is timed as soon as rf_wldrv exists. Above 2,500 ns at tt, RBL is split into two halves of four rows before the block is tiled.
      - read-path bench (benches/readpath.sp); access bench, row access_tt
-     - Run. The read-path bench in the sign-off run of RUNREF gives RCLK to RBL of 2,782 ns (read of 1) and 2,264 ns (read of 0) at tt on extracted cells, so RBL is to be split. The row read_path_tt stands in signoff/pending until the split is built. The word-line edges add 11 to 12 % to the RBL stage, less than the 40 % of the finding.
+     - Run. The read-path bench in the sign-off run in `bash .ci/run` on commit c8bfaf2 gives RCLK to RBL of 2,782 ns (read of 1) and 2,264 ns (read of 0) at tt on extracted cells, so RBL is to be split. The row read_path_tt stands in signoff/pending until the split is built. The word-line edges add 11 to 12 % to the RBL stage, less than the 40 % of the finding.
    * - DR13
      - With RCLK tied to the inverse of WCLK, a read of the word written in the preceding phase starts while the cell still settles, so an access arc measured on settled data passes while RD latches stale data.
      - high in that mode
@@ -278,7 +278,7 @@ The plan was revised after step 1: the control cell was split into an address la
      - medium
      - WA, WEN, RA and REN are latched inside the block while their clock is low (rf_abuf and rf_cgate), so they have setup and hold at the rising edge only.
      - signoff logic and arcs on rf_abuf and rf_cgate; block constraint points
-     - Covered for the cells. In the sign-off run of RUNREF, logic and arcs pass for rf_abuf and rf_cgate at tt and ss, with setup and hold of A and EN at the rising edge of CLK and the minimum low width of CLK, where sign-off finds each cell working 5 % past the Liberty figure and disturbed 30 % short of it. The block constraint points are open with R2.
+     - Covered for the cells. In the sign-off run in `bash .ci/run` on commit c8bfaf2, logic and arcs pass for rf_abuf and rf_cgate at tt and ss, with setup and hold of A and EN at the rising edge of CLK and the minimum low width of CLK, where sign-off finds each cell working 5 % past the Liberty figure and disturbed 30 % short of it. The block constraint points are open with R2.
 
 6. Review of the row-side circuits
 ==================================
@@ -349,3 +349,38 @@ The word-line driver of the plan was a NAND of three literals and the clock foll
      - Every finger is listed with its width and gate in cells/rf_wldrv.spice, rf_abuf.spice and rf_cgate.spice, which lvs holds the layouts to.
      - signoff lvs
      - Covered by lvs of the three cells in the sign-off run of section 5 of the README.
+
+7. Findings of step 4
+=====================
+
+The runs and read-backs of this step showed the points below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Case
+     - Severity
+     - Action
+     - Covered by
+   * - F10
+     - The hold tables of rf_stcell and rf_6tcell were named by the written value, while Liberty names a constraint by the edge of its data pin, and a hold run moves WBL away from the written value. The two tables differ by 2 to 14 ns, so sign-off's arcs check passed either way.
+     - low
+     - Constraints are named by the edge of the data in one place of the characteriser (cells.constraint_table), which rf_abuf and rf_cgate use too.
+     - tests/test_char_cells.py, test_constraint_named_by_the_data_edge
+   * - F11
+     - On extracted cells the clock gate into its line of eight driver inputs took 709 ns at tt against about 400 ns, because each rf_wldrv takes RCK on 18.6 fF.
+     - medium
+     - The NAND2 and the CK inverter of rf_cgate were doubled in the unused width of the cell, which brought the stage to 567 ns in the read-path bench, with 40 fF for the output latches added to the line since. The rest stands in signoff/pending (irvane:budget:clock_gate).
+     - read-path bench; Liberty of rf_cgate
+   * - F12
+     - The falling clock takes CK down in about 1.6 us and RWL in about 3.2 us at tt, because the NAND2 outputs that end a phase rise through 0.65 um pfets into wide gates, while the address latches are already open.
+     - medium
+     - The block runs must show that no old or next row's word line rises above 40 mV in the low phase (finding P8), and the minimum low width of the clocks covers the turn-off (finding P1).
+     - block runs (step 5)
+   * - F13
+     - rf_abuf took 2.6 to 3.2 us at tt and up to 17.9 us at ss from CLK falling to AT and AF on a 42 fF address line, because its latch had minimum devices. Wider output buffers did not help on schematic runs, while wider latch devices halved the delay at ss.
+     - medium
+     - The clocked input inverter and the storage inverter of rf_abuf have 1.0 um nfets and two 0.65 um pfet fingers for each device. rf_cgate keeps its latch. On the extracted cell the delays fell to 1.6 to 2.4 us at tt and 4.9 to 9.8 us at ss, and the minimum low width of CLK from 1,496 to 859 ns at tt.
+     - Liberty of rf_abuf (README, section 5.3)

@@ -213,3 +213,16 @@ def test_wave_adjacent_ramps():
 def test_wave_before_zero_refused():
     with pytest.raises(ValueError):
         Wave(0.0).to(VDD, 4e-9, 6e-9)
+
+
+# ------------------------------------------------------------------------------
+# constraint tables by data edge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, value, table", [
+    ("setup", 1, "rise_constraint"), ("setup", 0, "fall_constraint"),
+    ("hold", 1, "fall_constraint"), ("hold", 0, "rise_constraint"),
+])
+def test_constraint_named_by_the_data_edge(kind, value, table):
+    # a hold run takes the data away from the stored value, so its edge is the opposite
+    assert cells.constraint_table(kind, value) == table

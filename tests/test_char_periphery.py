@@ -227,6 +227,23 @@ def test_switch_outside_window():
                           (0.9 * UNIT, 10 * UNIT))
 
 
+def test_switch_exactly_at_window_close():
+    # an edge that crosses 50 % exactly as its window shuts still belongs to it
+    trace = edge_trace(3 * UNIT)
+    value, _ = periphery._switch(trace, "A", "AT", "rise", "rise", (0.9 * UNIT, 10 * UNIT))
+    start = measure.crossing(trace.time, trace.v("a"), VDD / 2, "rise", 0.9 * UNIT)
+    periphery._switch(trace, "A", "AT", "rise", "rise", (0.9 * UNIT, start + value))
+
+
+def test_direction_of_each_edge():
+    trace = edge_trace(3 * UNIT)
+    assert periphery._direction(trace, "AT", (0.9 * UNIT, 10 * UNIT)) == "rise"
+    falling = Trace({"time": trace.time, "v(at)": VDD - trace.v("at")}, VDD)
+    assert periphery._direction(falling, "AT", (0.9 * UNIT, 10 * UNIT)) == "fall"
+    with pytest.raises(MeasureError, match="does not switch"):
+        periphery._direction(trace, "AT", (5 * UNIT, 10 * UNIT))
+
+
 def test_switch_never():
     with pytest.raises(MeasureError):
         periphery._switch(edge_trace(25 * UNIT), "A", "AT", "rise", "rise",

@@ -66,7 +66,7 @@ def test_lef_size_and_pins(built_cells):
         assert text.count("  PIN ") == len(record.ports)
 
 
-@pytest.mark.parametrize("name, devices", [("rf_wldrv", 65), ("rf_abuf", 18), ("rf_cgate", 55)])
+@pytest.mark.parametrize("name, devices", [("rf_wldrv", 65), ("rf_abuf", 21), ("rf_cgate", 55)])
 def test_gate_count(periphery, name, devices):
     gates = region(periphery[name], DIFF) & region(periphery[name], POLY)
     assert gates.merged().count() == devices

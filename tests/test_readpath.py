@@ -187,6 +187,15 @@ def test_rbl_not_at_the_opposite_rail_fails():
         figures_of(*bench(rbl_start=0.1))
 
 
+@pytest.mark.parametrize("node, level", [("rwl", VDD / 2), ("ck", VDD / 2), ("rwlb", VDD / 2)])
+def test_line_exactly_at_half_at_the_clock_edge_fails(node, level):
+    # a line standing exactly at half the supply as RCLK rises counts as switched
+    time, data = bench()
+    data[node] = np.full(SAMPLES, level)
+    with pytest.raises(WaveError, match="already switched"):
+        figures_of(time, data)
+
+
 def test_run_cut_before_the_second_read_fails():
     time, data = bench()
     keep = time < (READ0 - 100) * STEP

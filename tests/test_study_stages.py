@@ -36,7 +36,7 @@ def test_lookup_extrapolates_only_when_asked():
     assert stages.lookup(TABLE, 30.0, 1.0) == pytest.approx(300.0)
     with pytest.raises(stages.StageError, match="slew 30 outside"):
         stages.lookup(TABLE, 30.0, 1.0, extrapolate=False)
-    with pytest.raises(stages.StageError, match="load 3.01 outside"):
+    with pytest.raises(stages.StageError, match="load 3.01 outside the table, 1 to 3"):
         stages.lookup(TABLE, 10.0, 3.01, extrapolate=False)
     with pytest.raises(stages.StageError, match="load 0.99 outside"):
         stages.lookup(TABLE, 10.0, 0.99, extrapolate=False)

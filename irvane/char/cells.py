@@ -112,6 +112,13 @@ def _capacitance(values):
     return max(rise, fall), rise, fall
 
 
+def constraint_table(kind, value):
+    """Liberty table of a constraint, named by the edge of the data: a setup brings the
+    data to the stored value, a hold takes it away."""
+    rising = value == 1 if kind == "setup" else value == 0
+    return "rise_constraint" if rising else "fall_constraint"
+
+
 def _table_ns(template, slews, loads, values, rising_along=(1,), positive=None, name=""):
     """Table in ns; transitions must be positive, delays may be negative."""
     if positive is None:
@@ -417,15 +424,13 @@ def storage_cell(bench, corner):
         for b, data_slew in enumerate(index):
             span = 0.5 * (ramp_length(clock_slew) + ramp_length(data_slew))
             for value in (0, 1):
-                name = "rise_constraint" if value == 1 else "fall_constraint"
-
                 def setup_works(offset):
                     trace, close = runs.setup(value, offset, clock_slew, data_slew, quiet)
                     return _written(trace, value, close + 25 * u)
 
                 found = measure.boundary(setup_works, 20 * u, -span, u / 500, SEARCH_STEPS)
                 setup = found + CONSTRAINT_MARGIN * abs(found) + u / 500
-                constraint["setup"][name][a, b] = setup
+                constraint["setup"][constraint_table("setup", value)][a, b] = setup
 
                 # the clock edge alone moves Q and QB, so compare with a run that keeps WBL
                 reference, close = runs.hold(value, 40 * u, clock_slew, data_slew, quiet)
@@ -437,7 +442,8 @@ def storage_cell(bench, corner):
                             and _written(trace, value, close + 25 * u))
 
                 found = measure.boundary(hold_works, 20 * u, -20 * u, u / 500, SEARCH_STEPS)
-                constraint["hold"][name][a, b] = found + CONSTRAINT_MARGIN * abs(found) + u / 500
+                constraint["hold"][constraint_table("hold", value)][a, b] = (
+                    found + CONSTRAINT_MARGIN * abs(found) + u / 500)
 
                 # settling once the cell is written at its setup time
                 if a == b == len(index) // 2:

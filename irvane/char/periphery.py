@@ -11,7 +11,8 @@ from irvane.char import measure
 from irvane.char.bench import Wave, ramp_length
 from irvane.char.cells import (CONSTRAINT_MARGIN, CONSTRAINT_SLEWS, LEAKAGE_GMIN, SEARCH_STEPS,
                                SETTLED, SLEWS_NS, Arc, CellData, Pin, Power, Table, _area,
-                               _capacitance, _edge_energy, _pin_charge, _table_ns)
+                               _capacitance, _edge_energy, _pin_charge, _table_ns,
+                               constraint_table)
 from irvane.layout import floorplan
 
 # load grids at every corner, bracketing the lines each cell drives
@@ -424,8 +425,7 @@ class _Latch:
                     def setup_works(offset):
                         return self.setup(value, offset, clock_slew, data_slew)
 
-                    name = "rise_constraint" if value == 1 else "fall_constraint"
-                    tables["setup"][name][a, b] = self._search(
+                    tables["setup"][constraint_table("setup", value)][a, b] = self._search(
                         setup_works, span + SEARCH_UNITS * u, -span - u)
 
                     # the clock edge alone moves the outputs, so compare with a run whose
@@ -436,9 +436,7 @@ class _Latch:
                         trace, _, window = self.hold(value, offset, clock_slew, data_slew)
                         return self.follows(trace, reference, begin, window)
 
-                    # the data edge of a hold moves away from the kept value
-                    name = "rise_constraint" if value == 0 else "fall_constraint"
-                    tables["hold"][name][a, b] = self._search(
+                    tables["hold"][constraint_table("hold", value)][a, b] = self._search(
                         hold_works, span + SEARCH_UNITS * u, -span - SEARCH_UNITS * u)
 
             width[a] = self.least_pulse(clock_slew)

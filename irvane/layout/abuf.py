@@ -24,8 +24,15 @@ P_CONTACT = 3.10
 POLY_HALF = 0.075
 LI_HALF   = LICON / 2
 
-# latch: gate pitches, and the heights of its gate contacts and joins
+# clock-gate latch: gate pitches
 LATCH_PITCHES = (0.43, 0.48, 0.48, 0.43, 0.43)
+
+# address latch: gate pitches, nfet width of the input and storage stages, clkb via offset
+ADDRESS_PITCHES = (0.43, 0.62, 0.48, 0.62, 0.48, 0.48, 0.43, 0.95)
+WIDE_N_WIDTH    = 1.00
+CLKB_SHIFT      = 0.12
+
+# heights of the latch gate contacts and joins
 LOW_Y         = 1.40
 CROSS_Y       = 1.85
 CLKB_Y        = 1.82
@@ -33,6 +40,8 @@ UPPER_Y       = 2.40
 DATA_Y        = 2.24
 N1_Y          = 2.64
 HIGH_PAD_Y    = 2.60
+WIDE_PAD_Y    = 1.97
+IA_Y          = 3.515
 
 # buffers: gate pitch and the gaps to the channel and to the latch
 PITCH       = 0.43
@@ -108,7 +117,7 @@ def m1_line(d, net, x0, x1, y, half=0.13):
 
 
 # ------------------------------------------------------------------------------
-# latch, shared with cgate.py
+# clock-gate latch, drawn by cgate.py
 # ------------------------------------------------------------------------------
 
 class Latch(NamedTuple):
@@ -192,6 +201,120 @@ def latch(d, left, data):
 
 
 # ------------------------------------------------------------------------------
+# address latch
+# ------------------------------------------------------------------------------
+
+def address_latch(d, left):
+    """Latch with 1.0 um input and storage nfets, from its left diffusion edge at `left`.
+
+    The p row carries two fingers of QP, IP0 and IP1, so it does not line up
+    with the n row. Across the n1 node the columns pair CLK with CLK and clkb
+    with clkb, which leaves A over q on one side and q over A on the other;
+    those two columns are cut and contacted apart. The caller draws the n1
+    poly from the buffers and its contact, the q line to the buffers, and the
+    CLK and A stripes.
+    """
+    gates = [left + 0.34]
+    for pitch in ADDRESS_PITCHES:
+        gates.append(gates[-1] + pitch)
+    c0, c1, c2, c3, c4, c5, c6, c7, c8 = gates
+    q_x = (c0 + c1) / 2
+    ia_x, n1_x, ia2_x = (c2 + c3) / 2, (c3 + c4) / 2, (c6 + c7) / 2
+    n1b_x, clkb_x = c7 + 0.215, c8 + 0.215
+    narrow_top = N_BOTTOM + LATCH_N_WIDTH
+    wide_top = N_BOTTOM + WIDE_N_WIDTH
+
+    # p row
+    for name, x, left_net, gate, right_net in (
+            ("QP0", c0, "VDD", "n1", "q"), ("QP1", c1, "q", "n1", "VDD"),
+            ("IP0A", c2, "VDD", "A", "ia"), ("IP1A", c3, "ia", "CLK", "n1"),
+            ("FP1", c4, "n1", "clkb", "fa"), ("FP0", c5, "fa", "q", "VDD"),
+            ("IP0B", c6, "VDD", "A", "ia"), ("IP1B", c7, "ia", "CLK", "n1"),
+            ("KP", c8, "VDD", "CLK", "clkb")):
+        device(d, name, PFET, x, P_BOTTOM, PFET_WIDTH, left_net, gate, right_net)
+
+    # n row
+    for name, x, width, left_net, gate, right_net in (
+            ("QN", c1, WIDE_N_WIDTH, "q", "n1", "VSS"),
+            ("FN0", c2, LATCH_N_WIDTH, "VSS", "q", "fb"),
+            ("FN1", c3, LATCH_N_WIDTH, "fb", "CLK", "n1"),
+            ("IN1", c4, WIDE_N_WIDTH, "n1", "clkb", "ib"),
+            ("IN0", c5, WIDE_N_WIDTH, "ib", "A", "VSS"),
+            ("KN", c8, LATCH_N_WIDTH, "VSS", "CLK", "clkb")):
+        device(d, name, NFET, x, N_BOTTOM, width, left_net, gate, right_net)
+
+    # supply nodes
+    for x in (c0 - 0.215, (c1 + c2) / 2, (c5 + c6) / 2, c8 - 0.215):
+        to_rail(d, "VDD", x, P_CONTACT)
+    for x in ((c1 + c2) / 2, c5 + 0.215, c8 - 0.215):
+        to_rail(d, "VSS", x, N_CONTACT)
+
+    # q, n1 and clkb across the rows
+    for net, x in (("q", q_x), ("n1", n1_x), ("clkb", clkb_x)):
+        strap(d, net, x, N_CONTACT, P_CONTACT)
+
+    # second n1 and ia nodes of the p row
+    d.licon("n1", n1b_x, P_CONTACT)
+    stack(d, "n1", n1b_x, P_CONTACT)
+    d.rect("m2", "n1", box(n1_x, P_CONTACT - 0.07, n1b_x, P_CONTACT + 0.07))
+    for x in (ia_x, ia2_x):
+        d.licon("ia", x, P_CONTACT)
+        li_line(d, "ia", x, P_CONTACT, x, IA_Y)
+        d.mcon("ia", x, IA_Y, m1_vertical=False)
+    m1_line(d, "ia", ia_x - 0.145, ia2_x + 0.145, IA_Y, half=0.115)
+
+    # straight gate columns
+    column(d, "n1", c0, HIGH_PAD_Y, P_BOTTOM)
+    column(d, "n1", c1, wide_top, P_BOTTOM)
+    column(d, "CLK", c3, narrow_top, P_BOTTOM)
+    column(d, "clkb", c4, wide_top, P_BOTTOM)
+    column(d, "CLK", c8, narrow_top, P_BOTTOM)
+
+    # A over q, cut between the stripes
+    column(d, "q", c2, narrow_top, LOW_Y)
+    column(d, "A", c2, DATA_Y, P_BOTTOM)
+    d.poly_contact("q", c2, LOW_Y, pad_vertical=True)
+    d.poly_contact("A", c2, DATA_Y)
+    d.mcon("A", c2, DATA_Y, m1_vertical=False)
+
+    # q over A, the IN0 gate joined in poly to IP0B
+    column(d, "A", c5, wide_top, WIDE_PAD_Y)
+    poly_bar(d, "A", c5, c6, WIDE_PAD_Y)
+    column(d, "q", c5, HIGH_PAD_Y, P_BOTTOM)
+    d.poly_contact("q", c5, HIGH_PAD_Y, pad_vertical=True)
+
+    # IP0B and IP1B stand over the empty n row. The A contact sits level with
+    # the q contact beside it, so that their npc merges without a diagonal fill
+    # that would reach the IN0 gate.
+    column(d, "A", c6, WIDE_PAD_Y, P_BOTTOM)
+    column(d, "CLK", c7, LOW_Y, P_BOTTOM)
+    d.poly_contact("A", c6, HIGH_PAD_Y, pad_vertical=True)
+    li_line(d, "A", c6, DATA_Y, c6, HIGH_PAD_Y)
+    d.mcon("A", c6, DATA_Y, m1_vertical=False)
+
+    # CLK gates on the stripe
+    for x in (c3, c7, c8):
+        d.poly_contact("CLK", x, LOW_Y, pad_vertical=True)
+        d.mcon("CLK", x, LOW_Y, m1_vertical=False)
+
+    # q gates: FN0 from the n row, FP0 from the p row
+    li_line(d, "q", q_x, N_CONTACT, q_x, LOW_Y)
+    li_line(d, "q", q_x, LOW_Y, c2, LOW_Y)
+    li_line(d, "q", q_x, HIGH_PAD_Y, q_x, P_CONTACT)
+    li_line(d, "q", q_x, HIGH_PAD_Y, c5, HIGH_PAD_Y)
+
+    # The clkb via stands right of the IN1 gate to keep met2 spacing to the n1 strap.
+    via_x = c4 + CLKB_SHIFT
+    d.poly_contact("clkb", c4, WIDE_PAD_Y, pad_vertical=True)
+    li_line(d, "clkb", c4, WIDE_PAD_Y, c4, CLKB_Y)
+    li_line(d, "clkb", c4, CLKB_Y, via_x, CLKB_Y)
+    stack(d, "clkb", via_x, CLKB_Y, vertical=False)
+    d.rect("m2", "clkb", box(via_x, CLKB_Y - 0.07, clkb_x, CLKB_Y + 0.07))
+
+    return Latch(tuple(gates), (q_x, n1_x, clkb_x))
+
+
+# ------------------------------------------------------------------------------
 # cell
 # ------------------------------------------------------------------------------
 
@@ -211,9 +334,10 @@ def draw(library):
     device(d, "AN", NFET, b2, N_BOTTOM, BUFFER_N_WIDTH, "AF", "q", "VSS")
     device(d, "TN", NFET, b3, N_BOTTOM, BUFFER_N_WIDTH, "VSS", "n1", "AT")
 
-    held = latch(d, b4 + LATCH_GAP - 0.34, "A")
-    g1, _, _, _, g5, g6 = held.gates
-    q_x = held.nodes[0]
+    held = address_latch(d, b4 + LATCH_GAP - 0.34)
+    c0, c1 = held.gates[:2]
+    a_x, clk_x = held.gates[6], held.gates[8]
+    q_x, n1_x, _ = held.nodes
 
     # buffer supply nodes
     for x in (b1 - 0.215, vss_x, b4 + 0.215):
@@ -238,16 +362,20 @@ def draw(library):
     d.via1("q", q_x, Q_BUFFER_Y, m2_vertical=False)
     m1_line(d, "q", pad_x - 0.145, q_x + 0.16, Q_BUFFER_Y)
 
-    # n1 gates, joined in poly to QP/QN of the latch
+    # n1 gates, joined in poly to QP and QN and contacted between buffers and latch
     column(d, "n1", b3, n_top, P_BOTTOM)
     column(d, "n1", b4, HIGH_PAD_Y, P_BOTTOM)
-    poly_bar(d, "n1", b3, g1, HIGH_PAD_Y)
+    poly_bar(d, "n1", b3, c1, HIGH_PAD_Y)
+    n1_pad_x = (b4 + c0) / 2
+    high_gate_contact(d, "n1", n1_pad_x, N1_Y)
+    d.via1("n1", n1_x, N1_Y, m2_vertical=False)
+    m1_line(d, "n1", n1_pad_x - 0.145, n1_x + 0.16, N1_Y)
 
     # bus pins
     fp.bus_stripe(d, "AT", PINS["AT"], at_x + 0.16)
     fp.bus_stripe(d, "AF", PINS["AF"], af_x + 0.145)
-    fp.bus_stripe(d, "CLK", PINS["CLK"], g6 + 0.145)
-    fp.bus_stripe(d, "A", PINS["A"], g5 + 0.145)
+    fp.bus_stripe(d, "CLK", PINS["CLK"], clk_x + 0.145)
+    fp.bus_stripe(d, "A", PINS["A"], a_x + 0.145)
 
     fp.rails(d, WIDTH)
     fp.implants(d, WIDTH, psdm_bottom=fp.NWELL_BOTTOM)

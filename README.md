@@ -18,7 +18,7 @@ The cells and their figures are listed below. The areas come from `signoff run s
 | rf_rport | 2 pfet 2.0 um, 2 lvt nfet 2.0 um | 3.81 x 4.30 | 16.383 | sky130_fd_sc_hd__einvp_1, 6.256 um2 |
 | rf_6tcell | 2 pfet 0.42 um, 2 lvt nfet 0.42 um, 2 lvt nfet 2.0 um | 4.92 x 4.30 | 21.156 | sky130_fd_sc_hd__dlxtp_1, 15.014 um2 |
 | rf_wldrv | 37 pfet 0.65 um, 8 lvt nfet 1.0 um, 20 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__and4_4, 11.261 um2, for each word line |
-| rf_abuf | 10 pfet 0.65 um, 6 lvt nfet 0.42 um, 2 lvt nfet 1.0 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlxbn_1, 18.768 um2 |
+| rf_abuf | 13 pfet 0.65 um, 3 lvt nfet 0.42 um, 5 lvt nfet 1.0 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlxbn_1, 18.768 um2 |
 | rf_cgate | 33 pfet 0.65 um, 6 lvt nfet 0.42 um, 16 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlclkp_1, 17.517 um2 |
 
 The pins of each cell are given in the table below.
@@ -115,7 +115,7 @@ The figures of the Liberty files are defined as follows.
 |---|---|
 | Delay and transition | From the input at 50 % to the output at 50 %, and the output from its last pass through 20 % before it reaches 80 % (falling edges alike), because a node of the latches can level off at the first threshold and dip back. While one output of rf_stcell is measured at a table load, the other carries the smallest load of the grid. Delay and transition tables must not fall with load, or the run stops. |
 | Setup of WBL | Least time from WBL at 50 % to WWL falling through 50 % at which Q and QB end within 10 % of the supply from their new rails. Bisected to 1/500 of the time unit (2 ns at tt, 8 ns at ss) and written 5 % of its magnitude plus that resolution later. |
-| Hold of WBL | Least time from WWL falling through 50 % to WBL leaving the written value at which Q and QB keep within 10 % of the supply of a run where WBL stays, and end at the written value. The WWL edge alone moves Q by about 40 mV, hence the comparison with that run. Written with the margin of setup. |
+| Hold of WBL | Least time from WWL falling through 50 % to WBL leaving the written value at which Q and QB keep within 10 % of the supply of a run where WBL stays, and end at the written value. The WWL edge alone moves Q by about 40 mV, hence the comparison with that run. Written with the margin of setup, in the table of the edge of WBL, which is the opposite of the written value. |
 | Three-state enable | From RWL at 50 % to RBL at 50 %, with RBL held at the other rail until the RWL ramp starts. |
 | Three-state disable | From RWL falling through 50 % until the conduction current of the driving stack into RBL, held at VDD/2, has fallen to 10 % of its value. A run with RBL held at the driven rail, where the stack carries no current, is subtracted, because the RWL and RWLB edges couple into RBL about as strongly as the stack drives it. The transition is the time from 90 % to 10 % of that current. The delays are negative, because the stack is off before RWL has fallen halfway. Sign-off does not simulate these arcs. |
 | Pin capacitance | Charge that the input source delivers over a ramp of the smallest slew and the settling after it, less its steady current, divided by VDD. The larger value over the legal states of the other inputs is written, for rise and fall apart. WBL and WBLB are measured with WWL low, and RBL with the port disabled. |
@@ -133,13 +133,13 @@ The table below gives the middle entry of each table (input slew 250 ns at tt an
 | rf_stcell | WWL rising to Q, rise / fall | 874 / 264 ns | 3,267 / 1,031 ns |
 | rf_stcell | WBL to Q while WWL is high, rise / fall | 846 / 263 ns | 3,129 / 1,029 ns |
 | rf_stcell | Setup of WBL, rise / fall | 475 / 473 ns | 1,859 / 1,854 ns |
-| rf_stcell | Hold of WBL, rise / fall | -53 / -55 ns | -140 / -154 ns |
+| rf_stcell | Hold of WBL, rise / fall | -55 / -53 ns | -154 / -140 ns |
 | rf_stcell | Write-to-read time | 1,906 ns | 7,009 ns |
 | rf_stcell | Pin capacitance WBL / WBLB / WWL | 2.59 / 2.69 / 4.36 fF | 2.71 / 2.81 / 4.28 fF |
 | rf_stcell | Leakage, mean of states | 2.46 pW | 0.29 pW |
 | rf_6tcell | WWL rising to Q, rise / fall | 553 / 251 ns | 2,099 / 985 ns |
 | rf_6tcell | Setup of WBL, rise / fall | 446 / 445 ns | 1,759 / 1,754 ns |
-| rf_6tcell | Hold of WBL, rise / fall | -64 / -65 ns | -164 / -173 ns |
+| rf_6tcell | Hold of WBL, rise / fall | -65 / -64 ns | -173 / -164 ns |
 | rf_6tcell | Write-to-read time | 791 ns | 2,549 ns |
 | rf_6tcell | Pin capacitance WBL / WBLB / WWL | 2.58 / 2.67 / 4.34 fF | 2.70 / 2.79 / 4.25 fF |
 | rf_6tcell | Leakage, mean of states | 1.38 pW | 0.16 pW |
@@ -170,27 +170,27 @@ The stage delays at those loads, read from lib/rf8x8_tt.lib and rf8x8_ss.lib by 
 | rf_wldrv, RCK to RWLB falling | 487.8 ns | 1,613.8 ns | about 500 / 2,000 ns |
 | rf_wldrv, RCK to RWL rising | 759.9 ns | 2,449.1 ns | about 500 / 2,000 ns |
 | rf_wldrv, WCK to WWL rising | 631.0 ns | 2,105.3 ns | about 500 / 2,000 ns |
-| rf_abuf, CLK falling to AT, rise / fall | 2,595 / 1,775 ns | 15,171 / 6,410 ns | |
-| rf_abuf, CLK falling to AF, rise / fall | 2,178 / 3,232 ns | 9,225 / 17,881 ns | |
+| rf_abuf, CLK falling to AT, rise / fall | 1,958 / 1,580 ns | 7,017 / 5,950 ns | |
+| rf_abuf, CLK falling to AF, rise / fall | 1,590 / 2,430 ns | 4,868 / 9,783 ns | |
 
-RWLB enables the pull-up of the read port, which is the slower read (section 6.2), so it takes the widest NAND2 and holds its budget. The clock line is dominated by the RCK inputs of the eight drivers (18.6 fF each), where the two NAND2 of each row take the clock on 9 um of nfet gate and three pfet fingers. The address latch is slow because its storage node falls through two series 0.42 um nfets and carries the latch and a bus buffer. Its delay falls in the clock's low phase and so sets the minimum low width of the block clocks (finding P1 of doc/design_review.rst), not the access time.
+RWLB enables the pull-up of the read port, which is the slower read (section 6.2), so it takes the widest NAND2 and holds its budget. The clock line is dominated by the RCK inputs of the eight drivers (18.6 fF each), where the two NAND2 of each row take the clock on 9 um of nfet gate and three pfet fingers. The address latch takes longest, through its clocked input inverter and storage inverter, whose devices were widened to 1.0 um nfets and two pfet fingers for that reason (finding F13 of doc/design_review.rst). Its delay falls in the clock's low phase and so sets the minimum low width of the block clocks (finding P1), not the access time.
 
 The latch figures of the two control cells, the middle entries of their tables, are listed below.
 
 | Cell | Figure | tt | ss |
 |---|---|---|---|
-| rf_abuf | Setup of A to CLK rising, rise / fall | 1,374 / 1,045 ns | 9,633 / 3,287 ns |
-| rf_abuf | Hold of A, rise / fall | -610 / -803 ns | -4,487 / -2,457 ns |
-| rf_abuf | Minimum low width of CLK | 1,496 ns | 9,784 ns |
+| rf_abuf | Setup of A to CLK rising, rise / fall | 746 / 824 ns | 2,845 / 2,564 ns |
+| rf_abuf | Hold of A, rise / fall | -394 / -695 ns | -1,486 / -2,177 ns |
+| rf_abuf | Minimum low width of CLK | 859 ns | 3,042 ns |
 | rf_cgate | Setup of EN to CLK rising, rise / fall | 1,093 / 1,003 ns | 7,809 / 5,207 ns |
 | rf_cgate | Hold of EN, rise / fall | -918 / -632 ns | -6,439 / -2,117 ns |
 | rf_cgate | Minimum low width of CLK | 1,272 ns | 8,317 ns |
 | rf_wldrv | Pin capacitance RCK / WCK / R0 / W0 | 18.6 / 7.3 / 6.5 / 3.8 fF | 18.2 / 7.2 / 6.4 / 3.8 fF |
-| rf_abuf | Pin capacitance A / CLK | 3.6 / 5.8 fF | 3.5 / 5.8 fF |
+| rf_abuf | Pin capacitance A / CLK | 5.2 / 6.4 fF | 5.1 / 6.4 fF |
 | rf_cgate | Pin capacitance EN / CLK | 7.1 / 18.9 fF | 7.0 / 18.4 fF |
-| rf_wldrv, rf_abuf, rf_cgate | Leakage, mean of states | 55.8, 8.6, 49.1 pW | 9.0, 1.4, 8.0 pW |
+| rf_wldrv, rf_abuf, rf_cgate | Leakage, mean of states | 55.8, 10.6, 49.1 pW | 9.0, 1.7, 8.0 pW |
 
-The row side of one slice (eight rf_wldrv, six rf_abuf, two rf_cgate) thus leaks about 600 pW at tt, three times the 64 storage cells and read ports (about 200 pW), because its many 0.65 um pfet fingers leak more per um than wide devices (finding P6).
+The row side of one slice (eight rf_wldrv, six rf_abuf, two rf_cgate) thus leaks about 610 pW at tt, three times the 64 storage cells and read ports (about 200 pW), because its many 0.65 um pfet fingers leak more per um than wide devices (finding P6).
 
 ### 5.4 Verilog models
 
@@ -232,7 +232,7 @@ The figures below were printed by the sign-off run in `bash .ci/run` on commit 4
 
 The read margin equals the hold margin, because rf_rport loads QB with gates only. The ST latch holds about 1.5 times the margin of the 6T latch at both corners. Its write takes 1.3 to 1.4 times as long as that of the 6T latch. At tt it takes about twice as long as with ideal bit lines, because the planned driver lets the low bit line rise during the write (finding F5 of doc/design_review.rst).
 
-The read-path bench gave the figures below in the sign-off run of RUNREF. Its row read_path_tt bounds RCLK to RBL at 2,500 ns at tt, above which RBL is split into two halves of four rows before the block is tiled (finding DR12). The read of 1 takes 2,782 ns, so the row misses and stands in signoff/pending, and the split falls to the output latch and the tiler.
+The read-path bench gave the figures below in the sign-off run in `bash .ci/run` on commit c8bfaf2. Its row read_path_tt bounds RCLK to RBL at 2,500 ns at tt, above which RBL is split into two halves of four rows before the block is tiled (finding DR12). The read of 1 takes 2,782 ns, so the row misses and stands in signoff/pending, and the split falls to the output latch and the tiler.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -269,7 +269,7 @@ Two characterisation figures that sign-off does not simulate again are compared 
 
 The 1-to-Z delay is the difference of two nearly equal times on the 417 ns ramp, the 10 % point of the current at 183 ns and RWL at 50 % at 208 ns, so it agrees only within 21 %, while the 10 % point itself agrees within 3 %. Both writes settle within 0.3 % of each other at tt, but in each the node that falls settles about 10 % later than the one that rises, so the comparison node by node tells the two writes apart.
 
-The read-path figure is compared at tt with the sum of the Liberty arcs of its three stages in tests/test_readpath_crosscheck.py, each arc read at the load and input slew that the bench gives it: rf_cgate CLK to CK into the read clock line, rf_wldrv RCK to RWLB (read of 1) or to RWL (read of 0), and the rf_rport enable arc into seven disabled ports and 10 fF. The sum is held within 20 % and each stage within 30 %, so a stage or a path off by a factor of 2 fails. The figures below come from the bench output of the sign-off run of RUNREF and lib/rf8x8_tt.lib.
+The read-path figure is compared at tt with the sum of the Liberty arcs of its three stages in tests/test_readpath_crosscheck.py, each arc read at the load and input slew that the bench gives it: rf_cgate CLK to CK into the read clock line, rf_wldrv RCK to RWLB (read of 1) or to RWL (read of 0), and the rf_rport enable arc into seven disabled ports and 10 fF. The sum is held within 20 % and each stage within 30 %, so a stage or a path off by a factor of 2 fails. The figures below come from the bench output of the sign-off run in `bash .ci/run` on commit c8bfaf2 and lib/rf8x8_tt.lib.
 
 | Read | Bench, gate / driver / port | Liberty, gate / driver / port | Bench total | Liberty sum |
 |---|---|---|---|---|

@@ -291,18 +291,29 @@ The read holds within 10 % of the rail at every process corner at 25 °C and at 
 
 ## 7. CI time
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 2cdb833 under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 892d21d under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 366 s |
-| of which characterisation, 6 cells and corners with 2 workers | 309 s |
-| pytest (564 tests, of which the cross-checks run ngspice) | 322 s |
-| full KLayout deck on the three cells and the two abutment arrays | 56 s |
-| `signoff run signoff/rf8x8.toml`, with the four benches at tt and ss and the cut_feedback fault | 145 s |
-| whole run | 889 s |
+| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 630 s |
+| of which characterisation, 12 cells and corners with 2 workers | 575 s |
+| pytest (685 tests, of which the cross-checks run ngspice) | 351 s |
+| full KLayout deck on the six cells and the two abutment arrays | 86 s |
+| `signoff run signoff/rf8x8.toml`, with the five benches at tt and ss and the cut_feedback fault | 251 s |
+| whole run | 1,318 s |
 
-The characterisation of one cell and corner took 167 to 196 s of processor time for rf_stcell and 93 to 111 s for rf_6tcell, which make 774 runs each (most of them the setup and hold searches), and 16 to 17 s for rf_rport, which makes 105. The CI runs of 8f49398 and 4b772af took 101 to 102 s and 217 to 222 s for rf_stcell. That spread comes neither from the code nor from the netlist. The extracted netlist of rf_stcell is the same at every one of these commits, and the rf_stcell tables of the Liberty committed at 8f49398 equal those built now to the last digit. On this machine on 2026-12-20, the characterisers of 8f49398 and of ef7a14f sent the same ngspice commands for the 774 runs. The latter differs from that of 4b772af only in the analysis of measure.py. Started together on rf_stcell at tt, they took 164 and 187 s of processor time in a first pair and 190 and 193 s in a second. The time therefore follows the machine and its load. The characteriser prints the processor time of each cell and corner beside its wall time.
+The characterisation of one cell and corner took the processor times below in that run.
+
+| Cell | Runs | tt | ss |
+|---|---|---|---|
+| rf_stcell | 774 | 181 s | 157 s |
+| rf_6tcell | 774 | 101 s | 84 s |
+| rf_rport | 105 | 13 s | 13 s |
+| rf_wldrv | 281 | 84 s | 65 s |
+| rf_abuf | 679 | 53 s | 50 s |
+| rf_cgate | 679 | 135 s | 116 s |
+
+The setup, hold and pulse-width searches make most of the runs. The time of rf_stcell has varied between CI runs by up to a factor of two with the same netlist, the same Liberty and the same ngspice commands (101 to 222 s on commits 8f49398 to 4b772af), so it follows the machine and its load. The characteriser prints the processor time of each cell and corner beside its wall time.
 
 ## 8. Status
 

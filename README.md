@@ -161,7 +161,7 @@ The periphery cells are judged at the loads of the lines they drive in the slice
 | WWL | rf_wldrv | 8 rf_stcell inputs, met3 over 8 rf_rport: 40.1 / 39.4 fF |
 | Read address | rf_abuf AT, AF | 4 rf_wldrv R0 inputs, 64.5 um of met2: 42.4 / 42.2 fF |
 
-The stage delays at those loads, read from lib/rf8x8_tt.lib and rf8x8_ss.lib by `python -m irvane.study.stages` (bilinear, refused outside the grid), are given below, with the clock edge at 70 ns at tt and 280 ns at ss and each word line driven by the CK edge it gets. The budgets are those of the access time at tt, about four times longer at ss. The stages over budget stand in signoff/pending.
+The stage delays at those loads, read from lib/rf8x8_tt.lib and rf8x8_ss.lib by `python -m irvane.study.stages` (bilinear, refused outside the grid), are given below. The CI run of section 7 rebuilt both files within sign-off's 1 %. The clock edge is 70 ns at tt and 280 ns at ss, and each word-line driver sees the CK edge that the clock gate gives it. The budgets are those of the access time at tt, about four times longer at ss. The stages over budget stand in signoff/pending.
 
 | Stage | tt | ss | Budget at tt / ss |
 |---|---|---|---|

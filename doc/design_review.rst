@@ -310,7 +310,7 @@ The word-line driver of the plan was a NAND of three literals and the clock foll
    * - P3
      - One 1.5 um nfet holds an idle word line or clock line against 10 or 12 off pfet fingers. At fs the pfets leak enough when hot that the idle line rises to about 80 mV at 70 °C and 320 mV at 125 °C, which writes an idle cell in standby.
      - medium
-     - The WWL and RWL inverters have two 1.5 um nfet fingers, and the CK inverter four against its 24 pfet fingers. In a run of the extracted cells at fs and 125 °C with 30 fF on each line, the idle WWL and RWL sat at 102.6 mV against 318.4 mV with one finger, and CK at 155.0 mV, where the enable latch of rf_cgate itself no longer holds its low level.
+     - The WWL and RWL inverters have two 1.5 um nfet fingers, and the CK inverter four against its 24 pfet fingers. In a run of the extracted cells at fs and 125 °C with 30 fF on each line, the idle WWL and RWL sat at 102.6 mV, where the schematic with one finger gave 318.4 mV, and CK at 155.0 mV, where the enable latch of rf_cgate itself no longer holds its low level.
      - a standby bench across temperature at fs (make corners)
      - Fix applied. The bench is not written yet, irvane:review:P3_standby_bench.
    * - P4
@@ -380,7 +380,7 @@ The runs and read-backs of this step showed the points below.
      - The block runs must show that no old or next row's word line rises above 40 mV in the low phase (finding P8), and the minimum low width of the clocks covers the turn-off (finding P1).
      - block runs (step 5)
    * - F13
-     - rf_abuf took 2.6 to 3.2 us at tt and up to 17.9 us at ss from CLK falling to AT and AF on a 42 fF address line, because its latch had minimum devices. Wider output buffers did not help on schematic runs, while wider latch devices halved the delay at ss.
+     - rf_abuf took 1.8 to 3.2 us at tt and 6.4 to 17.9 us at ss from CLK falling to AT and AF on a 42 fF address line, because its latch had minimum devices. Wider output buffers did not help on schematic runs, while wider latch devices halved the delay at ss.
      - medium
      - The clocked input inverter and the storage inverter of rf_abuf have 1.0 um nfets and two 0.65 um pfet fingers for each device. rf_cgate keeps its latch. On the extracted cell the delays fell to 1.6 to 2.4 us at tt and 4.9 to 9.8 us at ss, and the minimum low width of CLK from 1,496 to 859 ns at tt.
      - Liberty of rf_abuf (README, section 5.3)

@@ -112,6 +112,12 @@ def _capacitance(values):
     return max(rise, fall), rise, fall
 
 
+def _input_pin(name, values):
+    """Input pin with its capacitance in fF, from (charge over swing, edge) pairs."""
+    total, rise, fall = _capacitance(values)
+    return Pin(name, "input", total * 1e15, rise * 1e15, fall * 1e15)
+
+
 def constraint_table(kind, value):
     """Liberty table of a constraint, named by the edge of the data: a setup brings the
     data to the stored value, a hold takes it away."""
@@ -237,10 +243,7 @@ def read_port(bench, corner):
         charges["rbl"] += [(_pin_charge(trace, "vforce_rbl", *window) / vdd, "rise"),
                            (-_pin_charge(trace, "vforce_rbl", *back) / vdd, "fall")]
 
-    pins = []
-    for name in ("QB", "RWL", "RWLB"):
-        total, rise, fall = _capacitance(charges[name.lower()])
-        pins.append(Pin(name, "input", total * 1e15, rise * 1e15, fall * 1e15))
+    pins = [_input_pin(name, charges[name.lower()]) for name in ("QB", "RWL", "RWLB")]
     total, rise, fall = _capacitance(charges["rbl"])
     pins.append(Pin("RBL", "output", total * 1e15, rise * 1e15, fall * 1e15,
                     function="!QB", three_state="!RWL"))
@@ -481,10 +484,7 @@ def storage_cell(bench, corner):
             charges[pin] += [(sign * _pin_charge(trace, f"v{pin}", *first) / vdd, edges[0]),
                              (-sign * _pin_charge(trace, f"v{pin}", *second) / vdd, edges[1])]
 
-    pins = []
-    for name in ("WBL", "WBLB", "WWL"):
-        total, rise, fall = _capacitance(charges[name.lower()])
-        pins.append(Pin(name, "input", total * 1e15, rise * 1e15, fall * 1e15))
+    pins = [_input_pin(name, charges[name.lower()]) for name in ("WBL", "WBLB", "WWL")]
     pins += [Pin("Q", "output", function="IQ"), Pin("QB", "output", function="IQN")]
 
     # leakage per legal input state; with WWL low, the mean over both stored values

@@ -11,7 +11,7 @@ from irvane.char import measure
 from irvane.char.bench import Wave, ramp_length
 from irvane.char.cells import (CONSTRAINT_MARGIN, CONSTRAINT_SLEWS, LEAKAGE_GMIN, SEARCH_STEPS,
                                SETTLED, SLEWS_NS, Arc, CellData, Pin, Power, Table, _area,
-                               _capacitance, _edge_energy, _pin_charge, _table_ns,
+                               _edge_energy, _input_pin, _pin_charge, _table_ns,
                                constraint_table)
 from irvane.layout import floorplan
 
@@ -235,10 +235,7 @@ def word_line_driver(bench, corner):
         when = "&".join(("" if level else "!") + pin for pin, level in zip(WRITE + READ, state))
         leakage.append((when, bench.static(levels, LEAKAGE_GMIN) * 1e12))
 
-    pins = []
-    for pin in WRITE + READ:
-        total, rise, fall = _capacitance(charges[pin])
-        pins.append(Pin(pin, "input", total * 1e15, rise * 1e15, fall * 1e15))
+    pins = [_input_pin(pin, charges[pin]) for pin in WRITE + READ]
     pins += [Pin("WWL", "output", function="WCK&W0&W1&W2"),
              Pin("RWL", "output", function="RCK&R0&R1&R2"),
              Pin("RWLB", "output", function="!(RCK&R0&R1&R2)")]
@@ -531,10 +528,7 @@ def address_buffer(bench, corner):
     constraint_arcs = latch.constraints(slews)
     leakage = latch.leakage()
 
-    pins = []
-    for pin in ("A", "CLK"):
-        total, rise, fall = _capacitance(charges[pin])
-        pins.append(Pin(pin, "input", total * 1e15, rise * 1e15, fall * 1e15))
+    pins = [_input_pin(pin, charges[pin]) for pin in ("A", "CLK")]
     pins += [Pin("AT", "output", function="IQ"), Pin("AF", "output", function="IQN")]
 
     arcs, powers = [], []
@@ -603,10 +597,7 @@ def clock_gate(bench, corner):
     constraint_arcs = latch.constraints(slews)
     leakage = latch.leakage()
 
-    pins = []
-    for pin in ("EN", "CLK"):
-        total, rise, fall = _capacitance(charges[pin])
-        pins.append(Pin(pin, "input", total * 1e15, rise * 1e15, fall * 1e15))
+    pins = [_input_pin(pin, charges[pin]) for pin in ("EN", "CLK")]
     pins.append(Pin("CK", "output", function="CLK&IQ"))
 
     timing, power = _cell_tables(delay, energy, slews, loads, "CLK-CK")

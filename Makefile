@@ -5,7 +5,7 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
-CELLS         := rf_stcell rf_rport rf_6tcell rf_wldrv rf_abuf rf_cgate
+CELLS         := rf_stcell rf_rport rf_6tcell rf_wldrv rf_abuf rf_cgate rf_wdrv rf_olatch
 CORNERS       := tt ss
 
 # one thread for every ngspice and numpy process

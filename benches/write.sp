@@ -1,4 +1,4 @@
-* write.sp: rf_stcell and rf_6tcell write through the bit-line driver
+* write.sp: rf_stcell and rf_6tcell write through the bit-line drivers
 * ------------------------------------------------------------------------------
 
 * Data lead and word-line pulse are sized for -40 C, where the driver takes
@@ -11,12 +11,18 @@
 .param write0_at  = 1600u
 .param pulse      = 300u
 .param settle     = 1u
-.param stop       = 2000u
+
+* The rf_wdrv column repeats the sequence once the other two are done, so that
+* it leaves their time steps, and so their figures, as they were.
+.param later      = 2000u
+.param stop       = 4000u
 
 .param write1_mid = {write1_at + edge/2}
 .param write0_mid = {write0_at + edge/2}
 .param hold1_at   = {write1_mid + pulse + settle}
 .param hold0_at   = {write0_mid + pulse + settle}
+.param hold1_late = {hold1_at + later}
+.param hold0_late = {hold0_at + later}
 
 * ------------------------------------------------------------------------------
 * write driver
@@ -52,6 +58,17 @@ vwwl    wwl     0 pwl(0 0 {write1_at} 0 {write1_at + edge} {vdd}
 * with find gives the write times in ns, with no measure in seconds printed.
 vsince1 since1  0 pwl(0 {-write1_mid*1e9} {stop} {(stop - write1_mid)*1e9})
 vsince0 since0  0 pwl(0 {-write0_mid*1e9} {stop} {(stop - write0_mid)*1e9})
+
+vwdl    wdl     0 pwl(0 0 {data1_at + later} 0 {data1_at + later + edge} {vdd}
++                         {data0_at + later} {vdd} {data0_at + later + edge} 0)
+
+vwwll   wwll    0 pwl(0 0 {write1_at + later} 0 {write1_at + later + edge} {vdd}
++                         {write1_at + later + pulse} {vdd} {write1_at + later + pulse + edge} 0
++                         {write0_at + later} 0 {write0_at + later + edge} {vdd}
++                         {write0_at + later + pulse} {vdd} {write0_at + later + pulse + edge} 0)
+
+vsince1l since1l 0 pwl(0 {-(write1_mid + later)*1e9} {stop} {(stop - write1_mid - later)*1e9})
+vsince0l since0l 0 pwl(0 {-(write0_mid + later)*1e9} {stop} {(stop - write0_mid - later)*1e9})
 
 * ------------------------------------------------------------------------------
 * rf_stcell column
@@ -110,6 +127,61 @@ xsix_7  wbl_6t wblb_6t 0   q_6t7 qb_6t7 vdd 0 rf_6tcell
 .ic v(q_6t7)={vdd} v(qb_6t7)=0
 
 * ------------------------------------------------------------------------------
+* rf_stcell column on rf_wdrv
+* ------------------------------------------------------------------------------
+
+* The bit lines are met2 over eight rows, 8 x 4.30 um = 34.4 um, taken to ground
+* only with the met2 figures of benches/readpath.sp and the sheet resistance of
+* the same tech file (0.125 ohm per square).
+*
+*   row_wire_c     4.30 um x 77.97 aF/um                          = 0.335 fF
+*   row_wire_r     4.30 um / 0.14 um x 0.125 ohm                  = 3.84 ohm
+*   whole line     8 x 0.335 fF                                   = 2.68 fF
+.param row_wire_c = 0.335f
+.param row_wire_r = 3.84
+
+.subckt bitrow wbl_in wblb_in wbl wblb
+rwbl    wbl_in  wbl  {row_wire_r}
+rwblb   wblb_in wblb {row_wire_r}
+cwbl    wbl     0    {row_wire_c}
+cwblb   wblb    0    {row_wire_c}
+.ends bitrow
+
+xwdrv   wdl wbl_wd wblb_wd vdd 0 rf_wdrv
+
+*       from driver or row below   this row
+xline_0 wbl_wd   wblb_wd           wbl_wd0 wblb_wd0 bitrow
+xline_1 wbl_wd0  wblb_wd0          wbl_wd1 wblb_wd1 bitrow
+xline_2 wbl_wd1  wblb_wd1          wbl_wd2 wblb_wd2 bitrow
+xline_3 wbl_wd2  wblb_wd2          wbl_wd3 wblb_wd3 bitrow
+xline_4 wbl_wd3  wblb_wd3          wbl_wd4 wblb_wd4 bitrow
+xline_5 wbl_wd4  wblb_wd4          wbl_wd5 wblb_wd5 bitrow
+xline_6 wbl_wd5  wblb_wd5          wbl_wd6 wblb_wd6 bitrow
+xline_7 wbl_wd6  wblb_wd6          wbl_wd7 wblb_wd7 bitrow
+
+* unselected rows
+xwd_0   wbl_wd0 wblb_wd0 0   q_wd0 qb_wd0 vdd 0 rf_stcell
+xwd_1   wbl_wd1 wblb_wd1 0   q_wd1 qb_wd1 vdd 0 rf_stcell
+xwd_2   wbl_wd2 wblb_wd2 0   q_wd2 qb_wd2 vdd 0 rf_stcell
+xwd_3   wbl_wd3 wblb_wd3 0   q_wd3 qb_wd3 vdd 0 rf_stcell
+xwd_4   wbl_wd4 wblb_wd4 0   q_wd4 qb_wd4 vdd 0 rf_stcell
+xwd_5   wbl_wd5 wblb_wd5 0   q_wd5 qb_wd5 vdd 0 rf_stcell
+xwd_6   wbl_wd6 wblb_wd6 0   q_wd6 qb_wd6 vdd 0 rf_stcell
+
+* written row, at the far end of the bit lines
+xwd_7   wbl_wd7 wblb_wd7 wwll q_wd7 qb_wd7 vdd 0 rf_stcell
+
+* written row holds 0, the others 1
+.ic v(q_wd7)=0     v(qb_wd7)={vdd}
+.ic v(q_wd0)={vdd} v(qb_wd0)=0
+.ic v(q_wd1)={vdd} v(qb_wd1)=0
+.ic v(q_wd2)={vdd} v(qb_wd2)=0
+.ic v(q_wd3)={vdd} v(qb_wd3)=0
+.ic v(q_wd4)={vdd} v(qb_wd4)=0
+.ic v(q_wd5)={vdd} v(qb_wd5)=0
+.ic v(q_wd6)={vdd} v(qb_wd6)=0
+
+* ------------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------------
 
@@ -125,19 +197,25 @@ xsix_7  wbl_6t wblb_6t 0   q_6t7 qb_6t7 vdd 0 rf_6tcell
 * ------------------------------------------------------------------------------
 
 * write times
-.meas tran write1_ns        find v(since1) when v(q_st0)=v(qb_st0) rise=1 td={write1_at}
-.meas tran write0_ns        find v(since0) when v(q_st0)=v(qb_st0) fall=1 td={write0_at}
-.meas tran write1_6t_ns     find v(since1) when v(q_6t0)=v(qb_6t0) rise=1 td={write1_at}
-.meas tran write0_6t_ns     find v(since0) when v(q_6t0)=v(qb_6t0) fall=1 td={write0_at}
+.meas tran write1_ns          find v(since1) when v(q_st0)=v(qb_st0) rise=1 td={write1_at}
+.meas tran write0_ns          find v(since0) when v(q_st0)=v(qb_st0) fall=1 td={write0_at}
+.meas tran write1_6t_ns       find v(since1) when v(q_6t0)=v(qb_6t0) rise=1 td={write1_at}
+.meas tran write0_6t_ns       find v(since0) when v(q_6t0)=v(qb_6t0) fall=1 td={write0_at}
+.meas tran write1_wdrv_ns     find v(since1l) when v(q_wd7)=v(qb_wd7) rise=1 td={write1_at + later}
+.meas tran write0_wdrv_ns     find v(since0l) when v(q_wd7)=v(qb_wd7) fall=1 td={write0_at + later}
 
 * levels 1 us after the word line falls
-.meas tran q_write1_mv      find par('1000*v(q_st0)')  at={hold1_at}
-.meas tran qb_write1_mv     find par('1000*v(qb_st0)') at={hold1_at}
-.meas tran q_write0_mv      find par('1000*v(q_st0)')  at={hold0_at}
-.meas tran qb_write0_mv     find par('1000*v(qb_st0)') at={hold0_at}
-.meas tran q_write1_6t_mv   find par('1000*v(q_6t0)')  at={hold1_at}
-.meas tran qb_write1_6t_mv  find par('1000*v(qb_6t0)') at={hold1_at}
-.meas tran q_write0_6t_mv   find par('1000*v(q_6t0)')  at={hold0_at}
-.meas tran qb_write0_6t_mv  find par('1000*v(qb_6t0)') at={hold0_at}
+.meas tran q_write1_mv        find par('1000*v(q_st0)')  at={hold1_at}
+.meas tran qb_write1_mv       find par('1000*v(qb_st0)') at={hold1_at}
+.meas tran q_write0_mv        find par('1000*v(q_st0)')  at={hold0_at}
+.meas tran qb_write0_mv       find par('1000*v(qb_st0)') at={hold0_at}
+.meas tran q_write1_6t_mv     find par('1000*v(q_6t0)')  at={hold1_at}
+.meas tran qb_write1_6t_mv    find par('1000*v(qb_6t0)') at={hold1_at}
+.meas tran q_write0_6t_mv     find par('1000*v(q_6t0)')  at={hold0_at}
+.meas tran qb_write0_6t_mv    find par('1000*v(qb_6t0)') at={hold0_at}
+.meas tran q_write1_wdrv_mv   find par('1000*v(q_wd7)')  at={hold1_late}
+.meas tran qb_write1_wdrv_mv  find par('1000*v(qb_wd7)') at={hold1_late}
+.meas tran q_write0_wdrv_mv   find par('1000*v(q_wd7)')  at={hold0_late}
+.meas tran qb_write0_wdrv_mv  find par('1000*v(qb_wd7)') at={hold0_late}
 
 .end

@@ -42,6 +42,9 @@ module rf_6tcell (
         // larger of rise and fall constraint
         $setup(WBL, negedge WWL, 446.389:446.389:1759.39);
         $hold(negedge WWL, WBL, -64.1011:-64.1011:-163.631);
+
+        // least pulse widths
+        $width(posedge WWL, 452.664:452.664:1795.27);
     endspecify
 
 endmodule

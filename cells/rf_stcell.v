@@ -42,6 +42,9 @@ module rf_stcell (
         // larger of rise and fall constraint
         $setup(WBL, negedge WWL, 475.175:475.175:1858.83);
         $hold(negedge WWL, WBL, -52.5044:-52.5044:-140.438);
+
+        // least pulse widths
+        $width(posedge WWL, 483.422:483.422:1897.8);
     endspecify
 
 endmodule

@@ -384,3 +384,61 @@ The runs and read-backs of this step showed the points below.
      - medium
      - The clocked input inverter and the storage inverter of rf_abuf have 1.0 um nfets and two 0.65 um pfet fingers for each device. rf_cgate keeps its latch. On the extracted cell the delays fell to 1.6 to 2.4 us at tt and 4.9 to 9.8 us at ss, and the minimum low width of CLK from 1,496 to 859 ns at tt.
      - Liberty of rf_abuf (README, section 5.3)
+
+8. Review of the split read bit line
+====================================
+
+The read-path bench of step 4 gave 2,782 ns from RCLK to RBL at tt, over the 2,500 ns of finding DR12, so the read bit line of each column is cut between rows 3 and 4 and merged in the output latch. RBL0 carries rows 0 to 3 on the rf_rport line. RBL1 carries rows 4 to 7 and runs down over rows 0 to 3 on a second met2 track (floorplan.RBL1_X), which the tiler draws over the free left part of rf_rport. rf_olatch takes both halves and the half select HALF, the latched RA[2], and holds each half with its own three-state holder output. One reviewer who had no part in the change got the requirements and the plan, with the first schematic of rf_olatch (transmission gates from the selected half into the storage node), and worked cases through it with runs of their own on that schematic. The table below gives the findings and what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - At fs and 55 °C or hotter, the closed latch loses a stored 0 to the leakage of the pfets and RD turns to 1 with no read, 3.7 us after RCK falls at 70 °C, even with both halves held at 0.
+     - high
+     - The nfets of the feedback clocked inverter are 1.26 um instead of 0.42 um.
+     - idle bench (benches/idle.sp) at every corner through ``make corners``, where a lost value shows as an RD glitch of the full swing
+     - Fix applied in schematic and layout. A run of the extracted cell at fs and 70 °C, a read of 0 and a 200 us idle with four ports holding 1 on each half, left RD at 13 mV.
+   * - S2
+     - At fs and 40 °C the holders, with 1.0 um nfets, leave RBL0 47 mV and RBL1 61 mV from VSS after a 200 us idle, over the 40 mV bound.
+     - medium
+     - The holder nfets are 2.0 um, as wide as those of the read port.
+     - idle bench through ``make corners``
+     - Fix applied. In the same run of the extracted cell both halves ended 12 mV from VSS at 25 °C, 22 mV at 40 °C, 41 mV at 55 °C and 83 mV at 70 °C, so hot fs stays outside the read range that the datasheet states (finding DR8).
+   * - S3
+     - The latch alone took 1,019 ns from RBL1 to RD at tt on the schematic against a budget of about 400 ns, and a row judged at RBL passes a column that misses the access limit at RD.
+     - high
+     - The read-path bench also prints RCLK to RD. The transmission gates were taken out of the data path: each half drives only the gates of its own clocked input inverter, enabled by RCK with HALF low or high through a NAND2 and an inverter, so the bit line carries no internal node of the latch.
+     - read-path bench (rows read_out_1, read_out_0); Liberty of rf_olatch
+     - Fix applied, the miss stands in signoff/pending (irvane:budget:output_latch).
+   * - S4
+     - HALF comes from the RA[2] address latch, which opens as RCLK falls, while RCK falls one clock-gate delay later, so a new RA[2] can reach the select before the output latch closes and store the other half's stale value.
+     - medium
+     - HALF is taken from a seventh rf_abuf whose clock is the gated read clock CK, so that it is transparent only while RCK is low and changes only after the output latches have closed. The tiler places it in the control column.
+     - block run with RA[2] moved in the high phase (step 5)
+     - Open with the tiler (irvane:review:S4_half_latch).
+   * - S5
+     - A bench that reads row 0 times the faster half. RBL1 also runs over rows 0 to 3, beside RBL0.
+     - medium
+     - The read-path bench reads row 7 on RBL1, with the wire of that line over eight rows and its coupling to RBL0 over four.
+     - read-path bench
+     - Fix applied in benches/readpath.sp.
+   * - S6
+     - The data arcs of RBL0 and RBL1 exist only with HALF at one level, and the plan named no condition for them.
+     - medium
+     - The characteriser times each data arc in every side state that lets it through and writes the slowest, and sign-off's logic and arcs checks judge the delays without a condition.
+     - signoff logic, liberty and arcs on rf_olatch
+     - Covered for delays, transitions, capacitance, energy and leakage. Sign-off simulates none of the setup, hold and RCK width entries of rf_olatch, so tests/test_olatch_constraints.py stands in (irvane:tool:olatch_constraints).
+   * - S7
+     - 28 devices with the widths of the plan do not fit in 8.73 x 4.30 um.
+     - medium
+     - rf_olatch is two or more rows high, under the rf_wdrv row. The control column beside it is eight rows high, so the column cells cost the block no height.
+     - signoff drc and lvs on rf_olatch; the kit's full deck on the abutment arrays
+     - Fix applied.

@@ -26,7 +26,7 @@ def _instances(path):
 def test_array_pitch_and_mirroring(gds_dir, tmp_path):
     out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=2)
     layout, placed = _instances(out)
-    assert len(placed) == 2 * (1 + 2 * 2) + len(fp.CONTROL)
+    assert len(placed) == 2 * (1 + 2 * 2) + len(fp.CONTROL) + 2 * len(fp.COLUMN)
 
     driver = um(fp.DRIVER_WIDTH)
     bit = um(fp.STCELL.width + fp.RPORT.width)
@@ -56,6 +56,26 @@ def test_control_column_under_the_drivers(gds_dir, tmp_path):
     assert control == sorted(expected, reverse=True)
 
 
+def test_column_cells_under_the_bits(gds_dir, tmp_path):
+    out = abut.write_array(gds_dir, tmp_path / "rf_abut.gds", columns=2, rows=2)
+    _, placed = _instances(out)
+    driver = um(fp.DRIVER_WIDTH)
+    pitch = um(fp.COLUMN_WIDTH)
+    drivers = sorted((t.disp.x, t.disp.y, t.is_mirror()) for n, t in placed if n == "rf_wdrv")
+    latches = sorted((t.disp.x, t.disp.y, t.is_mirror()) for n, t in placed if n == "rf_olatch")
+
+    # the write driver mirrors to share the VSS rail of row 0, the latch stands under it
+    assert drivers == [(driver, 0, True), (driver + pitch, 0, True)]
+    bottom = -um(fp.WDRV.height) - um(fp.OLATCH.height)
+    assert latches == [(driver, bottom, False), (driver + pitch, bottom, False)]
+
+
+def test_column_cell_off_the_bit_pitch(gds_dir, tmp_path):
+    narrow = fp.WDRV._replace(width=fp.COLUMN_WIDTH - 0.01)
+    with pytest.raises(LayoutError, match="bit pitch"):
+        abut.write_array(gds_dir, tmp_path / "rf_abut.gds", column=(narrow, fp.OLATCH))
+
+
 def _rail_labels(layers, low, high, width):
     """Met1 pin labels between two heights and left of a width, in nm."""
     return {text for text, x, y in layers[MET1_PIN][1] if low < y < high and 0 <= x < width}
@@ -66,7 +86,8 @@ def test_comparison_latch_takes_the_storage_place(gds_dir, tmp_path):
                            bit=(fp.SIXTCELL, fp.RPORT))
     layout, placed = _instances(out)
     assert sorted({name for name, _ in placed}) == ["rf_6tcell", "rf_abuf", "rf_cgate",
-                                                    "rf_rport", "rf_wldrv"]
+                                                    "rf_olatch", "rf_rport", "rf_wdrv",
+                                                    "rf_wldrv"]
     ports = sorted((t.disp.x, t.disp.y) for n, t in placed if n == "rf_rport")
     assert ports[0] == (um(fp.DRIVER_WIDTH + fp.SIXTCELL.width), 0)
 
@@ -83,9 +104,13 @@ def test_mirrored_row_shares_the_rail(gds_dir, tmp_path, rows, storage):
     metal = layers[MET1][0].merged()
     well = layers[NWELL][0].merged()
 
-    # array rows span the whole width, control rows the driver column only
+    # array rows span the whole width, and so do the column cells under them; the
+    # control rows below those span the driver column only
+    column_rows = round(sum(record.height for record in fp.COLUMN) / fp.HEIGHT)
+    bottom = kdb.Region(kdb.Box(0, -column_rows * height, full, -column_rows * height + rail))
+    assert (bottom - metal).is_empty()
     for row in range(1 - len(fp.CONTROL), rows):
-        width = full if row > 0 else driver
+        width = full if row > -column_rows else driver
         shared = "VDD" if row % 2 else "VSS"
         below = _rail_labels(layers, row * height - rail, row * height, width)
         above = _rail_labels(layers, row * height, row * height + rail, width)

@@ -118,7 +118,8 @@ def write(tmp_path_factory):
     case_folder = tmp_path_factory.mktemp("write_case")
     fields = {"NETLIST": str(NETLISTS / "rf_stcell.spice")}
     bench, case = side_by_side(
-        lambda: run_bench(bench_folder, "write", ("rf_stcell", "rf_6tcell"), post=False),
+        lambda: run_bench(bench_folder, "write", ("rf_stcell", "rf_6tcell", "rf_wdrv"),
+                          post=False),
         lambda: run_case(case_folder, "crosscheck_write.sp", fields))
 
     # the case deck has a short data lead, so its bit lines must be at the rails

@@ -27,11 +27,14 @@ CK_RWLB  = 42
 CK_RWL   = 54
 RBL1     = 259
 RBL0     = 190
+RD1      = 420
+RD0      = 350
 CK_RAMP   = 30
 RWLB_RAMP = 32
 RWL_RAMP  = 16
 RBL1_RAMP = 400
 RBL0_RAMP = 200
+RD_RAMP   = 40
 
 
 # ------------------------------------------------------------------------------
@@ -58,7 +61,8 @@ def centred(centre, length, target):
     return (centre - length // 2, length, target)
 
 
-def bench(rbl0_target=0.0, rbl1=RBL1, rbl1_ramp=RBL1_RAMP, rwl_ramp=RWL_RAMP, rbl_start=0.0):
+def bench(rbl0_target=0.0, rbl1=RBL1, rbl1_ramp=RBL1_RAMP, rwl_ramp=RWL_RAMP, rbl_start=0.0,
+          rd_start=0.0):
     """Two reads with every stage on its own ramp, as the deck writes them."""
     time = np.arange(SAMPLES) * STEP
     ck_up = [READ1 + CLK_CK, READ0 + CLK_CK]
@@ -77,6 +81,8 @@ def bench(rbl0_target=0.0, rbl1=RBL1, rbl1_ramp=RBL1_RAMP, rwl_ramp=RWL_RAMP, rb
                            (ck_up[1] + CK_RWL - rwl_ramp // 2, rwl_ramp, VDD)]),
         "rbl":  wave(rbl_start, [(READ1 + rbl1 - rbl1_ramp // 2, rbl1_ramp, VDD),
                                  centred(READ0 + RBL0, RBL0_RAMP, rbl0_target)]),
+        "rd":   wave(rd_start, [centred(READ1 + RD1, RD_RAMP, VDD),
+                                centred(READ0 + RD0, RD_RAMP, 0.0)]),
     }
     return time, data
 
@@ -133,8 +139,9 @@ def test_crossing_in_the_other_direction_is_not_taken():
 def test_figures_on_samples():
     figures = figures_of(*bench())
     expected = {}
-    for value, rbl in (("1", RBL1), ("0", RBL0)):
-        expected |= {f"rclk_rbl{value}_ns": ns(rbl), f"clk_ck{value}_ns": ns(CLK_CK),
+    for value, rbl, rd in (("1", RBL1, RD1), ("0", RBL0, RD0)):
+        expected |= {f"rclk_rbl{value}_ns": ns(rbl), f"rclk_rd{value}_ns": ns(rd),
+                     f"clk_ck{value}_ns": ns(CLK_CK),
                      f"ck_rwlb{value}_ns": ns(CK_RWLB), f"ck_rwl{value}_ns": ns(CK_RWL),
                      f"ck_slew{value}_ns": ns(0.6 * CK_RAMP),
                      f"rwlb_slew{value}_ns": ns(0.6 * RWLB_RAMP),
@@ -168,7 +175,7 @@ def test_rbl_that_never_crosses_fails():
         figures_of(*bench(rbl0_target=0.25))
 
 
-@pytest.mark.parametrize("node", ["ck", "rwlb", "rwl"])
+@pytest.mark.parametrize("node", ["ck", "rwlb", "rwl", "rd"])
 def test_stage_that_never_crosses_fails(node):
     time, data = bench()
     data[node][READ0:] = data[node][READ0]
@@ -182,9 +189,10 @@ def test_crossing_after_the_high_phase_is_not_taken():
         figures_of(*bench(rbl1=FALL + 100 - READ1))
 
 
-def test_rbl_not_at_the_opposite_rail_fails():
-    with pytest.raises(WaveError, match="opposite rail"):
-        figures_of(*bench(rbl_start=0.1))
+@pytest.mark.parametrize("node", ["rbl", "rd"])
+def test_output_not_at_the_opposite_rail_fails(node):
+    with pytest.raises(WaveError, match=f"{node} starts 100.0 mV from the opposite rail"):
+        figures_of(*bench(**{f"{node}_start": 0.1}))
 
 
 @pytest.mark.parametrize("node, level", [("rwl", VDD / 2), ("ck", VDD / 2), ("rwlb", VDD / 2)])
@@ -212,12 +220,12 @@ def test_command_prints_figures(tmp_path):
     result = run(tmp_path / "run.dat")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "rclk_rbl1_ns = 2590.0", "clk_ck1_ns = 440.0", "ck_rwlb1_ns = 420.0",
-        "ck_rwl1_ns = 540.0", "ck_slew1_ns = 180.0", "rwlb_slew1_ns = 192.0",
-        "rwl_slew1_ns = 96.0",
-        "rclk_rbl0_ns = 1900.0", "clk_ck0_ns = 440.0", "ck_rwlb0_ns = 420.0",
-        "ck_rwl0_ns = 540.0", "ck_slew0_ns = 180.0", "rwlb_slew0_ns = 192.0",
-        "rwl_slew0_ns = 96.0", "rclk_rbl_ns = 2590.0"]
+        "rclk_rbl1_ns = 2590.0", "rclk_rd1_ns = 4200.0", "clk_ck1_ns = 440.0",
+        "ck_rwlb1_ns = 420.0", "ck_rwl1_ns = 540.0", "ck_slew1_ns = 180.0",
+        "rwlb_slew1_ns = 192.0", "rwl_slew1_ns = 96.0",
+        "rclk_rbl0_ns = 1900.0", "rclk_rd0_ns = 3500.0", "clk_ck0_ns = 440.0",
+        "ck_rwlb0_ns = 420.0", "ck_rwl0_ns = 540.0", "ck_slew0_ns = 180.0",
+        "rwlb_slew0_ns = 192.0", "rwl_slew0_ns = 96.0", "rclk_rbl_ns = 2590.0"]
 
 
 def test_command_reads_signoff_dir(tmp_path):
@@ -244,13 +252,14 @@ def test_command_refuses_a_run_cut_short(tmp_path):
     assert "never" in result.stderr
 
 
-def test_command_refuses_missing_column(tmp_path):
+@pytest.mark.parametrize("name", ["rbl", "rd"])
+def test_command_refuses_missing_column(tmp_path, name):
     time, data = bench()
-    del data["rbl"]
+    del data[name]
     waves.write(tmp_path / "run.dat", time, data)
     result = run(tmp_path / "run.dat")
     assert refused(result), result
-    assert "no column rbl" in result.stderr
+    assert f"no column {name}" in result.stderr
 
 
 def test_command_refuses_without_a_file(tmp_path):

@@ -12,10 +12,11 @@ from irvane.char import liberty
 from irvane.study.stages import arc_table, capacitance, deck_values as read_deck, lookup
 
 LIBRARY = Path(ROOT) / "lib" / "rf8x8_tt.lib"
-CELLS   = ("rf_cgate", "rf_wldrv", "rf_rport")
+CELLS   = ("rf_cgate", "rf_wldrv", "rf_rport", "rf_olatch")
 
-ROWS    = 8
-COLUMNS = 8
+ROWS      = 8
+HALF_ROWS = 4
+COLUMNS   = 8
 
 # bounds
 # With Liberty made by irvane.char.run from the extracted cells, the sum of the three
@@ -80,10 +81,14 @@ def liberty_stages(library, figures, value):
     driver = lookup(arc_table(library, "rf_wldrv", line, "RCK", table),
                     figures[f"ck_slew{value}_ns"], line_load)
 
-    # enabled port into the column, the other seven ports off
+    # Enabled port of row 7 into the RBL1 half, the other three ports of the half off,
+    # and the output latch on RBL1 with its holder RBH1 off. RBL0 is quiet and counts
+    # as ground.
     rbl_edge = "rise" if rising else "fall"
-    rbl_load = ((ROWS - 1) * capacitance(library, "rf_rport", "RBL", rbl_edge)
-                + femto * deck["rbl_periphery"])
+    rbl_load = ((HALF_ROWS - 1) * capacitance(library, "rf_rport", "RBL", rbl_edge)
+                + capacitance(library, "rf_olatch", "RBL1", rbl_edge)
+                + capacitance(library, "rf_olatch", "RBH1", rbl_edge)
+                + femto * (deck["rbl1_wire"] + deck["rbl_pair_wire"]))
     port = lookup(arc_table(library, "rf_rport", "RBL", "RWL", f"cell_{rbl_edge}",
                             "three_state_enable"),
                   figures[f"{line.lower()}_slew{value}_ns"], rbl_load)
@@ -101,9 +106,9 @@ def bench_stages(figures, value):
 def test_deck_values_read():
     deck = deck_values()
     for name in ("rclk_slew", "ck_wire", "rwl_wire", "rwlb_wire", "rwl_rwlb_wire",
-                 "rbl_periphery", "olatch_clock"):
+                 "rbl1_wire", "rbl_pair_wire", "olatch_clock"):
         assert deck[name] > 0, name
-    assert deck["rbl_periphery"] == pytest.approx(10e-15)
+    assert deck["rbl1_wire"] == pytest.approx(2.79e-15)
 
 
 @pytest.mark.parametrize("value", ["1", "0"])

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import contextlib
+import math
 import os
+
+import numpy as np
 
 from irvane.char.engine import OPTIONS, Spice
 
@@ -55,6 +58,36 @@ class Wave:
         for t, v in self.points + [(1e3, self.points[-1][1])]:
             flat += [f"{t:.9g}", f"{v:.6g}"]
         return " ".join(flat)
+
+
+def stop_time(time, unit):
+    """Run length rounded up to a hundredth of a unit. ngspice is handed the stop time to
+    six digits, and a run that ends short of the asked time is refused."""
+    step = unit / 100
+    return math.ceil(time / step) * step
+
+
+def pulse(wave, centre, width, slew, level=0.0):
+    """A pulse to `level` on a wave that stands at its last level, its edges centred
+    `width` apart.
+
+    Edges closer than their own ramps add up, as sign-off draws them, so a pulse
+    shorter than its ramp never reaches the far rail.
+    """
+    standing = wave.points[-1][1]
+    length = ramp_length(slew)
+
+    def value(t):
+        away = np.clip((t - centre + length / 2) / length, 0.0, 1.0)
+        back = np.clip((t - centre - width + length / 2) / length, 0.0, 1.0)
+        return standing + (level - standing) * float(away - back)
+
+    corners = sorted({centre - length / 2, centre + length / 2,
+                      centre + width - length / 2, centre + width + length / 2})
+    if corners[0] <= wave.points[-1][0]:
+        raise ValueError("pulse starts before the last ramp of its wave ends")
+    wave.points += [(t, value(t)) for t in corners]
+    return wave
 
 
 class Bench:

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from irvane.char import measure
-from irvane.char.bench import Wave, ramp_length
+from irvane.char.bench import Wave, pulse, ramp_length, stop_time
 from irvane.layout import floorplan
 
 # index grids at tt; slews scale with the corner, loads do not
@@ -73,7 +73,7 @@ class CellData(NamedTuple):
 
 
 def _area(record):
-    return round(record.width * floorplan.HEIGHT, 6)
+    return round(record.width * record.height, 6)
 
 
 def _grid(corner, cell):
@@ -358,6 +358,39 @@ class _Storage:
         trace = self.bench.run({"wbl": wbl, "wblb": wblb, "wwl": wwl}, loads, close + 30 * u)
         return trace, close
 
+    def pulse(self, value, width, slew, loads):
+        """The cell holds the complement with WBL at the value, then WWL stands high for
+        `width`. Returns the run, the start of the pulse and the time from which the cell
+        must hold the value."""
+        u, vdd = self.unit, self.vdd
+        wbl, wblb = _data(1 - value, vdd)
+        _set_data(wbl, wblb, value, 16 * u, self.preset_slew, vdd)
+        wwl = Wave(0.0).to(vdd, 2 * u, self.preset_slew).to(0.0, 12 * u, self.preset_slew)
+        centre = 20 * u + ramp_length(slew) / 2
+        pulse(wwl, centre, width, slew, vdd)
+        end = centre + width + ramp_length(slew) / 2
+        trace = self.bench.run({"wbl": wbl, "wblb": wblb, "wwl": wwl}, loads,
+                               stop_time(end + 30 * u, u))
+        return trace, centre - ramp_length(slew) / 2, end + 25 * u
+
+    def least_pulse(self, slew, loads):
+        """Shortest WWL high pulse that writes either value, with margin."""
+        u = self.unit
+        found = []
+        for value in (0, 1):
+            def works(width):
+                trace, start, since = self.pulse(value, width, slew, loads)
+                band = SETTLED * self.vdd
+                if not all(abs(measure.level_at(trace.time, trace.v(pin), start) - level) < band
+                           for pin, level in (("q", (1 - value) * self.vdd),
+                                              ("qb", value * self.vdd))):
+                    raise measure.MeasureError("the write before the pulse did not take")
+                return _written(trace, value, since)
+
+            edge = measure.boundary(works, 20 * u, u / 500, u / 500, SEARCH_STEPS)
+            found.append(edge + CONSTRAINT_MARGIN * edge + u / 500)
+        return measure.worst(found)
+
     def held(self, value, clock_high):
         """Leave the cell written, with WWL high or low, until it is static."""
         u, vdd = self.unit, self.vdd
@@ -459,6 +492,9 @@ def storage_cell(bench, corner):
                         figures[f"write_to_read_{value}_{pin}_ns"] = settle
                         figures["write_to_read_ns"] = max(figures["write_to_read_ns"], settle)
 
+    # least WWL high pulse that writes either value, by WWL slew
+    width = np.array([runs.least_pulse(clock_slew, quiet) for clock_slew in index])
+
     # pin capacitance in both directions and every legal state
     slew = slews[0]
     ramp = ramp_length(slew)
@@ -521,6 +557,9 @@ def storage_cell(bench, corner):
                                       rising_along=(),
                                       positive=False, name=f"{kind} {k}")
                          for k, v in constraint[kind].items()}))
+    arcs.append(Arc("WWL", "WWL", "min_pulse_width", "",
+                    {"rise_constraint": _table_ns("width", index, None, width, rising_along=(),
+                                                  positive=True, name="WWL high pulse")}))
     powers = [Power("Q", related, {k: Table("power", tuple(s * 1e9 for s in slews), loads,
                                             v * 1e15) for k, v in energy.items()})
               for related, energy in (("WWL", clock_energy), ("WBL", data_energy))]

@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import itertools
-import math
 
 import numpy as np
 
 from irvane.char import measure
-from irvane.char.bench import Wave, ramp_length
+from irvane.char.bench import Wave, pulse as _pulse, ramp_length, stop_time as _stop
 from irvane.char.cells import (CONSTRAINT_MARGIN, CONSTRAINT_SLEWS, LEAKAGE_GMIN, SEARCH_STEPS,
                                SETTLED, SLEWS_NS, Arc, CellData, Pin, Power, Table, _area,
                                _edge_energy, _input_pin, _pin_charge, _table_ns,
@@ -65,13 +64,6 @@ def _grid(corner, cell):
 
 def _ns(values):
     return tuple(v * 1e9 for v in values)
-
-
-def _stop(time, unit):
-    """Run length rounded up to a hundredth of a unit. ngspice is handed the stop time to
-    six digits, and a run that ends short of the asked time is refused."""
-    step = unit / 100
-    return math.ceil(time / step) * step
 
 
 # ------------------------------------------------------------------------------
@@ -157,28 +149,6 @@ def _charge(trace, pin, edge, window):
     return sign * _pin_charge(trace, f"v{pin.lower()}", *window) / trace.vdd, edge
 
 
-def _pulse(wave, centre, width, slew):
-    """A low pulse on a wave that stands high, its edges centred `width` apart.
-
-    Edges closer than their own ramps add up, as sign-off draws them, so a pulse
-    shorter than its ramp never reaches the low rail.
-    """
-    high = wave.points[-1][1]
-    length = ramp_length(slew)
-
-    def level(t):
-        fall = np.clip((t - centre + length / 2) / length, 0.0, 1.0)
-        rise = np.clip((t - centre - width + length / 2) / length, 0.0, 1.0)
-        return high * float(1.0 - fall + rise)
-
-    corners = sorted({centre - length / 2, centre + length / 2,
-                      centre + width - length / 2, centre + width + length / 2})
-    if corners[0] <= wave.points[-1][0]:
-        raise ValueError("pulse starts before the last ramp of its wave ends")
-    wave.points += [(t, level(t)) for t in corners]
-    return wave
-
-
 def _cell_tables(delay, energy, slews, loads, label):
     timing = {k: _table_ns("delay", slews, loads, v, name=f"{label} {k}")
               for k, v in delay.items()}
@@ -255,23 +225,41 @@ def word_line_driver(bench, corner):
 # ------------------------------------------------------------------------------
 
 class _Latch:
-    """Constraint and pulse runs of a latch transparent while CLK is low.
+    """Constraint and pulse runs of a latch transparent while its clock stands at
+    `open_level` (CLK low by default).
 
     `shown(stored, clock)` gives the output levels, as shares of the supply, for a
     stored value and a clock level. `settle` is the time a trial runs on after the ramp
-    of its last edge.
+    of its last edge. `statics` holds the other inputs at fixed shares of the supply,
+    and `loads` names outputs that are loaded but not judged.
     """
 
-    def __init__(self, bench, corner, data, outputs, shown, load, settle):
+    def __init__(self, bench, corner, data, outputs, shown, load, settle, clock="CLK",
+                 open_level=0, statics=None, loaded=()):
         self.bench = bench
         self.vdd = corner.vdd
         self.unit = 1e-6 * corner.scale
         self.data = data.lower()
+        self.clock = clock.lower()
         self.outputs = [out.lower() for out in outputs]
         self.shown = shown
-        self.loads = {out: load for out in self.outputs}
+        self.loads = {out: load for out in self.outputs + [out.lower() for out in loaded]}
         self.preset_slew = SLEWS_NS[0] * 1e-9 * corner.scale
         self.settle = settle
+        self.open_level = open_level
+        self.closed = 1 - open_level
+        self.close_edge = "rise" if open_level == 0 else "fall"
+        self.statics = {name.lower(): share * corner.vdd
+                        for name, share in (statics or {}).items()}
+
+    def waves(self, data, clock):
+        found = {name: Wave(level) for name, level in self.statics.items()}
+        found.update({self.data: data, self.clock: clock})
+        return found
+
+    def clock_wave(self, centre, slew):
+        """Clock from the open level to the shut one, centred on `centre`."""
+        return Wave(self.open_level * self.vdd).to(self.closed * self.vdd, centre, slew)
 
     def run(self, waves, last, longest):
         """Run a trial whose last edge is centred at `last` and whose longest ramp lasts
@@ -292,7 +280,7 @@ class _Latch:
         """
         band = SETTLED * self.vdd
         t = trace.time
-        for out, level in self.levels(stored, 1).items():
+        for out, level in self.levels(stored, self.closed).items():
             start = since if abs(level - before[out]) < band else window[0]
             inside = (t >= start) & (t <= window[1])
             if not np.any(inside):
@@ -310,7 +298,8 @@ class _Latch:
         """
         band = SETTLED * self.vdd
         t = trace.time
-        clock = measure.crossing(reference.time, reference.v("clk"), self.vdd / 2, "rise", begin)
+        clock = measure.crossing(reference.time, reference.v(self.clock), self.vdd / 2,
+                                 self.close_edge, begin)
         for out in self.outputs:
             first = measure.level_at(reference.time, reference.v(out), begin)
             final = measure.level_at(reference.time, reference.v(out), window[1])
@@ -338,18 +327,19 @@ class _Latch:
     # --------------------------------------------------------------------------
 
     def setup(self, value, offset, clock_slew, data_slew):
-        """Data reaches the value `offset` before CLK rises, and the latch must keep it."""
+        """Data reaches the value `offset` before the clock shuts the latch, and the latch
+        must keep it."""
         u, vdd = self.unit, self.vdd
         half = max(ramp_length(clock_slew), ramp_length(data_slew)) / 2
         close = u + half + max(offset, 0.0)
         data = Wave((1 - value) * vdd).to(value * vdd, close - offset, data_slew)
-        clock = Wave(0.0).to(vdd, close, clock_slew)
-        trace, window = self.run({self.data: data, "clk": clock}, max(close, close - offset),
-                                 2 * half)
-        return self.ends_at(trace, value, window, 0.0, self.levels(1 - value, 0))
+        clock = self.clock_wave(close, clock_slew)
+        trace, window = self.run(self.waves(data, clock), max(close, close - offset), 2 * half)
+        return self.ends_at(trace, value, window, 0.0, self.levels(1 - value, self.open_level))
 
     def hold(self, value, offset, clock_slew, data_slew):
-        """Data leaves the value `offset` after CLK rises, or never where `offset` is None.
+        """Data leaves the value `offset` after the clock shuts the latch, or never where
+        `offset` is None.
 
         Returns the run, the start of the clock ramp and the judged window. A run whose
         data never moves lasts as long as the latest run of a search.
@@ -357,8 +347,8 @@ class _Latch:
         u, vdd = self.unit, self.vdd
         span = 0.5 * (ramp_length(clock_slew) + ramp_length(data_slew))
 
-        # CLK rises at one time in every run of a search, so each can be set against its
-        # reference point by point
+        # the clock shuts at one time in every run of a search, so each can be set against
+        # its reference point by point
         close = 2 * u + 2 * span + SEARCH_UNITS * u
         data = Wave(value * vdd)
         if offset is None:
@@ -366,24 +356,23 @@ class _Latch:
         else:
             data.to((1 - value) * vdd, close + offset, data_slew)
             last = max(close, close + offset)
-        clock = Wave(0.0).to(vdd, close, clock_slew)
+        clock = self.clock_wave(close, clock_slew)
         longest = max(ramp_length(clock_slew), ramp_length(data_slew))
-        trace, window = self.run({self.data: data, "clk": clock}, last, longest)
+        trace, window = self.run(self.waves(data, clock), last, longest)
         return trace, close - ramp_length(clock_slew) / 2, window
 
     def pulse(self, value, width, slew):
-        """CLK stands high over the old value, with the new one at the data input, then
-        goes low for `width`. The latch must take the new value."""
+        """The clock stands shut over the old value, with the new one at the data input,
+        then opens the latch for `width`. The latch must take the new value."""
         u, vdd = self.unit, self.vdd
         preset = ramp_length(self.preset_slew)
-        clock = Wave(0.0).to(vdd, u + preset / 2, self.preset_slew)
+        clock = self.clock_wave(u + preset / 2, self.preset_slew)
         data = Wave((1 - value) * vdd).to(value * vdd, 2 * u + preset, self.preset_slew)
         since = 3 * u + 2 * preset
         centre = since + ramp_length(slew) / 2
-        _pulse(clock, centre, width, slew)
-        trace, window = self.run({self.data: data, "clk": clock}, centre + width,
-                                 ramp_length(slew))
-        return self.ends_at(trace, value, window, since, self.levels(1 - value, 1))
+        _pulse(clock, centre, width, slew, self.open_level * vdd)
+        trace, window = self.run(self.waves(data, clock), centre + width, ramp_length(slew))
+        return self.ends_at(trace, value, window, since, self.levels(1 - value, self.closed))
 
     # --------------------------------------------------------------------------
     # searches
@@ -395,7 +384,7 @@ class _Latch:
         return found + CONSTRAINT_MARGIN * abs(found) + resolution
 
     def least_pulse(self, slew):
-        """Shortest low pulse of CLK that takes in either value, with margin."""
+        """Shortest open pulse of the clock that takes in either value, with margin."""
         found = []
         for value in (0, 1):
             def works(width):
@@ -405,15 +394,27 @@ class _Latch:
                                       RESOLUTION_UNITS * self.unit))
         return measure.worst(found)
 
-    def constraints(self, slews):
-        """Setup and hold of the data against the rising CLK, in tables of
-        (clock slew, data slew), and the least low pulse of CLK by clock slew."""
+    def widths(self, slews):
+        """Least open pulse of the clock by clock slew."""
+        return np.array([self.least_pulse(slews[k]) for k in CONSTRAINT_SLEWS])
+
+    def width_arc(self, slews, width):
+        """Pulse width arc of the clock, named by the edge that opens the pulse."""
+        index = [slews[k] for k in CONSTRAINT_SLEWS]
+        edge = "fall" if self.open_level == 0 else "rise"
+        return Arc(self.clock.upper(), self.clock.upper(), "min_pulse_width", "",
+                   {f"{edge}_constraint": _table_ns("width", index, None, width,
+                                                    rising_along=(), positive=True,
+                                                    name=f"{self.clock.upper()} pulse")})
+
+    def constraints(self, slews, pulse=True):
+        """Setup and hold of the data against the closing clock edge, in tables of
+        (clock slew, data slew), and the least open pulse of the clock by clock slew."""
         u = self.unit
         index = [slews[k] for k in CONSTRAINT_SLEWS]
         shape = (len(index), len(index))
         tables = {kind: {k: np.zeros(shape) for k in ("rise_constraint", "fall_constraint")}
                   for kind in ("setup", "hold")}
-        width = np.zeros(len(index))
 
         for a, clock_slew in enumerate(index):
             for b, data_slew in enumerate(index):
@@ -436,17 +437,14 @@ class _Latch:
                     tables["hold"][constraint_table("hold", value)][a, b] = self._search(
                         hold_works, span + SEARCH_UNITS * u, -span - SEARCH_UNITS * u)
 
-            width[a] = self.least_pulse(clock_slew)
-
-        arcs = [Arc(self.data.upper(), "CLK", f"{kind}_rising", "",
+        edge = "rising" if self.close_edge == "rise" else "falling"
+        arcs = [Arc(self.data.upper(), self.clock.upper(), f"{kind}_{edge}", "",
                     {k: _table_ns("constraint", index, _ns(index), v, rising_along=(),
                                   positive=False, name=f"{kind} {k}")
                      for k, v in tables[kind].items()})
                 for kind in ("setup", "hold")]
-        arcs.append(Arc("CLK", "CLK", "min_pulse_width", "",
-                        {"fall_constraint": _table_ns("width", index, None, width,
-                                                      rising_along=(), positive=True,
-                                                      name="CLK low pulse")}))
+        if pulse:
+            arcs.append(self.width_arc(slews, self.widths(slews)))
         return arcs
 
     def leakage(self):

@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from irvane.char import cells, libwrite, periphery
+from irvane.char import cells, column, libwrite, periphery
 from irvane.char.bench import Bench, Corner
 
 LIMITS = "signoff/rf8x8.limits.toml"
@@ -29,7 +29,14 @@ CELLS = {
                  periphery.word_line_driver),
     "rf_abuf": ("A CLK AT AF VDD VSS", ("A", "CLK"), ("AT", "AF"), periphery.address_buffer),
     "rf_cgate": ("EN CLK CK VDD VSS", ("EN", "CLK"), ("CK",), periphery.clock_gate),
+    "rf_wdrv": ("WD WBL WBLB VDD VSS", ("WD",), ("WBL", "WBLB"), column.write_driver),
+    "rf_olatch": ("RBL0 RBL1 HALF RCK RD RBH0 RBH1 VDD VSS", ("RBL0", "RBL1", "HALF", "RCK"),
+                  ("RD", "RBH0", "RBH1"), column.output_latch),
 }
+
+
+# cells whose characterisation takes longest, longest first
+LONGEST = ("rf_olatch", "rf_stcell", "rf_cgate")
 
 
 def corners(limits=LIMITS):
@@ -86,8 +93,10 @@ def main(argv=None):
             raise SystemExit(f"char: no extracted netlist of {cell} in {args.netlists}")
 
     start = time.time()
-    jobs = [(cell, table[name], args.netlists, args.runs)
-            for name in chosen for cell in args.cells]
+    # the longest runs start first, so that no worker is left with one at the end
+    jobs = sorted(((cell, table[name], args.netlists, args.runs)
+                   for name in chosen for cell in args.cells),
+                  key=lambda job: LONGEST.index(job[0]) if job[0] in LONGEST else len(LONGEST))
     context = multiprocessing.get_context("spawn")
     results = {}
     with context.Pool(args.workers, maxtasksperchild=1) as pool:

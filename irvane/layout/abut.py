@@ -13,10 +13,12 @@ from .postprocess import LayoutError, load_cell
 
 
 def write_array(gds_dir, out_path, columns=2, rows=3, name="rf_abut", bit=floorplan.BIT,
-                driver=floorplan.WLDRV, control=floorplan.CONTROL):
+                driver=floorplan.WLDRV, control=floorplan.CONTROL, column=floorplan.COLUMN):
     """Tile the bit into columns x rows beside the driver column, with the control column
-    under the driver; row j sits at j cell heights and odd rows are mirrored, so that
-    neighbouring rows share a rail, the control rows (j < 0) included."""
+    under the driver and the column cells under every bit column; row j sits at j cell
+    heights and odd rows are mirrored, so that neighbouring rows share a rail, the control
+    rows (j < 0) included. The column cells stack downwards from row 0, the first
+    mirrored, each turned against the one above it."""
     if columns < 2 or rows < 2:
         raise LayoutError("an abutment array needs at least two columns and two rows")
 
@@ -24,7 +26,7 @@ def write_array(gds_dir, out_path, columns=2, rows=3, name="rf_abut", bit=floorp
     layout.dbu = 0.001
     top = layout.create_cell(name)
     cells = {}
-    records = tuple(bit) + ((driver,) if driver else ()) + tuple(control)
+    records = tuple(bit) + ((driver,) if driver else ()) + tuple(control) + tuple(column)
     for record in records:
         if record.name in cells:
             continue
@@ -54,6 +56,19 @@ def write_array(gds_dir, out_path, columns=2, rows=3, name="rf_abut", bit=floorp
                 x += round(record.width / layout.dbu)
     for k, record in enumerate(control):
         place(record, 0, -1 - k)
+
+    pitch = round(sum(record.width for record in bit) / layout.dbu)
+    for record in column:
+        if round(record.width / layout.dbu) != pitch:
+            raise LayoutError(f"{record.name} is {record.width} um wide, not the bit pitch")
+    for k in range(columns):
+        x, edge = start + k * pitch, 0
+        for turn, record in enumerate(column):
+            cell_height = round(record.height / layout.dbu)
+            trans = (kdb.Trans(0, True, x, edge) if turn % 2 == 0
+                     else kdb.Trans(0, False, x, edge - cell_height))
+            top.insert(kdb.CellInstArray(cells[record.name].cell_index(), trans))
+            edge -= cell_height
 
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import draw, floorplan, lef, postprocess
+from . import draw, lef, postprocess
 
 # generator module of each cell, imported only when its cell is built
 GENERATORS = {
@@ -18,6 +18,8 @@ GENERATORS = {
     "rf_wldrv":  "wldrv",
     "rf_abuf":   "abuf",
     "rf_cgate":  "cgate",
+    "rf_wdrv":   "wdrv",
+    "rf_olatch": "olatch",
 }
 
 
@@ -34,7 +36,7 @@ def build(name, out_dir):
         path.parent.mkdir(parents=True, exist_ok=True)
 
     draw.export_raw(library, raw)
-    postprocess.finish(raw, gds, name, (0.0, 0.0, record.width, floorplan.HEIGHT))
+    postprocess.finish(raw, gds, name, (0.0, 0.0, record.width, record.height))
     lef.write_lef(gds, name, record.ports, lef_path)
 
 

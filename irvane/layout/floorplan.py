@@ -19,9 +19,10 @@ class Port(NamedTuple):
 
 
 class Cell(NamedTuple):
-    name:  str
-    width: float
-    ports: tuple
+    name:   str
+    width:  float
+    ports:  tuple
+    height: float = 4.30
 
 
 def _signals(direction, *names):
@@ -64,10 +65,29 @@ CGATE = Cell("rf_cgate", DRIVER_WIDTH,
 CONTROL = (ABUF,) * 6 + (CGATE,) * 2
 
 # ------------------------------------------------------------------------------
+# periphery: column cells under the bits, one bit pair wide
+# ------------------------------------------------------------------------------
+
+COLUMN_WIDTH = round(STCELL.width + RPORT.width, 2)
+
+WDRV   = Cell("rf_wdrv", COLUMN_WIDTH,
+              _signals("INPUT", "WD") + _signals("OUTPUT", "WBL", "WBLB") + SUPPLIES)
+# Three rows high: the top row as drawn, the middle one mirrored under the shared
+# VSS rail and the bottom one as drawn on the shared VDD rail, so that the top edge
+# is VDD and the bottom edge VSS. The control column beside it is eight rows high,
+# so the extra rows cost the block no height.
+OLATCH = Cell("rf_olatch", COLUMN_WIDTH,
+              _signals("INPUT", "RBL0", "RBL1", "HALF", "RCK")
+              + _signals("OUTPUT", "RD", "RBH0", "RBH1") + SUPPLIES, height=12.90)
+
+# column stack under row 0, top first; rf_wdrv is mirrored to share the VSS rail of row 0
+COLUMN = (WDRV, OLATCH)
+
+# ------------------------------------------------------------------------------
 # row
 # ------------------------------------------------------------------------------
 
-# cell height and rails, um
+# row height and rails, um
 HEIGHT     = 4.30
 RAIL_WIDTH = 0.48
 
@@ -97,6 +117,22 @@ WBL_X        = 0.685
 WBLB_X       = 4.235
 RBL_X        = 1.78
 BITLINE_HALF = 0.07
+
+# Columns of the column cells, from the left edge of the bit pair. RBL0 takes the
+# rf_rport line of rows 0 to 3. RBL1 carries rows 4 to 7 down over rows 0 to 3 on a
+# track of its own, which the tiler draws over the free left part of rf_rport. WD
+# passes through rf_olatch to the bottom edge, where RD leaves too. The output
+# inverter of rf_olatch has a supply node under WD, so RD is one gate pitch over.
+RBL0_X = STCELL.width + RBL_X
+RBL1_X = STCELL.width + 0.73
+WD_X   = 2.46
+RD_X   = round(WD_X + 0.43, 3)
+
+# read clock and half select tracks on met3 across rf_olatch, each measured in
+# its own row: RCK in the middle (mirrored) row, HALF in the top one. RCK runs
+# near the VDD rail, clear of the xb line of the latch.
+RCK_TRACK_Y  = 3.70
+HALF_TRACK_Y = RWLB_TRACK_Y
 
 
 def rails(d, width, ntap_row=True):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# readpath.py: read-path stage times from RCLK to RBL
+# readpath.py: read-path stage times from RCLK to RBL and RD
 # ------------------------------------------------------------------------------
 
 import sys
@@ -12,8 +12,8 @@ from irvane.study.waves import WaveError
 # the reads of the bench, in order, and the value that RBL carries in each
 READS = ("1", "0")
 
-# every node must start a read on its own side of half the supply, and RBL within
-# this share of the supply from the rail opposite to the value read
+# every node must start a read on its own side of half the supply, and RBL and RD
+# within this share of the supply from the rail opposite to the value read
 RAIL_SHARE = 0.10
 
 # slew thresholds of the library, as shares of the supply
@@ -85,8 +85,8 @@ def figures(data):
     level = waves.supply(data)
     half = level / 2
     time = data["time"]
-    rclk, ck, rwlb, rwl, rbl = (waves.column(data, name)
-                                for name in ("rclk", "ck", "rwlb", "rwl", "rbl"))
+    rclk, ck, rwlb, rwl, rbl, rd = (waves.column(data, name)
+                                    for name in ("rclk", "ck", "rwlb", "rwl", "rbl", "rd"))
 
     result = {}
     for index, value in enumerate(READS):
@@ -95,22 +95,26 @@ def figures(data):
 
         # starting levels
         at = {name: float(np.interp(start, time, wave))
-              for name, wave in (("ck", ck), ("rwlb", rwlb), ("rwl", rwl), ("rbl", rbl))}
+              for name, wave in (("ck", ck), ("rwlb", rwlb), ("rwl", rwl), ("rbl", rbl),
+                                 ("rd", rd))}
         if not (at["ck"] < half and at["rwlb"] > half and at["rwl"] < half):
             raise WaveError(f"read of {value}: the clock line or a word line is already "
                             f"switched at the rclk edge")
-        opposite = at["rbl"] if rising else level - at["rbl"]
-        if opposite > RAIL_SHARE * level:
-            raise WaveError(f"read of {value}: rbl starts {opposite * 1e3:.1f} mV from the "
-                            "opposite rail")
+        for name in ("rbl", "rd"):
+            opposite = at[name] if rising else level - at[name]
+            if opposite > RAIL_SHARE * level:
+                raise WaveError(f"read of {value}: {name} starts {opposite * 1e3:.1f} mV from "
+                                "the opposite rail")
 
         # 50 % times
         ck_at = crossing(time, ck, half, True, "ck", begin, end)
         rwlb_at = crossing(time, rwlb, half, False, "rwlb", begin, end)
         rwl_at = crossing(time, rwl, half, True, "rwl", begin, end)
         rbl_at = crossing(time, rbl, half, rising, "rbl", begin, end)
+        rd_at = crossing(time, rd, half, rising, "rd", begin, end)
 
         result[f"rclk_rbl{value}_ns"] = 1e9 * (rbl_at - start)
+        result[f"rclk_rd{value}_ns"]  = 1e9 * (rd_at - start)
         result[f"clk_ck{value}_ns"]   = 1e9 * (ck_at - start)
         result[f"ck_rwlb{value}_ns"]  = 1e9 * (rwlb_at - ck_at)
         result[f"ck_rwl{value}_ns"]   = 1e9 * (rwl_at - ck_at)

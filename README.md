@@ -4,11 +4,11 @@
 
 The rf8x8 is an 8-word by 8-bit register file for SKY130 with one write port and one read port, built to keep working with the supply near 0.40 V. Every bit is a latch of two cross-coupled Schmitt-trigger inverters (rf_stcell) with a decoupled three-state read port (rf_rport) beside it, so a read never loads the storage nodes. The leaf cells are custom blocks that are pitch-matched and tiled by abutment into one slice. Only two devices are used, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8_lvt, both at L = 0.15 um.
 
-This revision holds the storage cell, the read port, a plain 6T comparison latch (rf_6tcell), and the row side of the periphery: the word-line driver (rf_wldrv), the address latch and buffer (rf_abuf) and the clock gate (rf_cgate). Every cell has the views that sign-off reads: layout, schematic, LEF, Liberty at the tt and ss corners, and a Verilog model whose specify delays come from Liberty. Five benches measure the noise margins, the hysteresis, the read bit-line level, the write of the storage latches and the read path from RCLK to RBL on extracted netlists. The write driver, the output latch and the tiled slice follow, and are listed in signoff/pending until they exist.
+This revision holds the storage cell, the read port, a plain 6T comparison latch (rf_6tcell), the row side of the periphery (the word-line driver rf_wldrv, the address latch and buffer rf_abuf and the clock gate rf_cgate) and the column side (the write driver rf_wdrv and the output latch rf_olatch). Every cell has the views that sign-off reads: layout, schematic, LEF, Liberty at the tt and ss corners, and a Verilog model whose specify delays come from Liberty. Six benches measure the noise margins, the hysteresis, the read bit-line level, the write of the storage latches, the read path from RCLK to RD and the hold of the read bit line through an idle, on extracted netlists. The read bit line of each column is split into two halves of four rows, merged in the output latch (section 2.2). The tiled slice follows, and is listed in signoff/pending until it exists.
 
 ## 2. Leaf cells
 
-Every cell is 4.30 um high, with VDD and VSS rails on met1 at the top and bottom edges, their own well and substrate taps, and the n-well band at the same height so that wells and rails continue across a shared edge. Rows are mirrored vertically in the slice. Bit lines run vertically on met2 and the word lines horizontally on met3, each cell drawing the tracks of its own word lines.
+Every cell is one or more rows of 4.30 um, with VDD and VSS rails on met1 at the row edges, its own well and substrate taps, and the n-well band at the same height so that wells and rails continue across a shared edge. Rows are mirrored vertically in the slice. Bit lines run vertically on met2 and the word lines horizontally on met3, each cell drawing the tracks of its own word lines.
 
 The cells and their figures are listed below. The areas come from `signoff run signoff/rf8x8.toml` of 2026-12-20 (lvs figures), the kit cells from the sky130_fd_sc_hd LEF. Each finger of a wide device is counted as a device. rf_6tcell has the ports, pins, rails and outline of rf_stcell, so it can take the place of rf_stcell in the array for comparison.
 
@@ -20,6 +20,8 @@ The cells and their figures are listed below. The areas come from `signoff run s
 | rf_wldrv | 37 pfet 0.65 um, 8 lvt nfet 1.0 um, 20 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__and4_4, 11.261 um2, for each word line |
 | rf_abuf | 13 pfet 0.65 um, 3 lvt nfet 0.42 um, 5 lvt nfet 1.0 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlxbn_1, 18.768 um2 |
 | rf_cgate | 33 pfet 0.65 um, 6 lvt nfet 0.42 um, 16 lvt nfet 1.5 um | 25.74 x 4.30 | 110.682 | sky130_fd_sc_hd__dlclkp_1, 17.517 um2 |
+| rf_wdrv | 2 pfet 2.0 um, 4 lvt nfet 2.0 um | 8.73 x 4.30 | 37.539 | sky130_fd_sc_hd__inv_4 and buf_4, 13.763 um2 |
+| rf_olatch | 11 pfet 0.65 um, 10 pfet 0.97 or 0.98 um, 4 pfet 1.0 um, 9 lvt nfet 0.42 um, 8 lvt nfet 0.63 um, 2 lvt nfet 0.84 um, 8 lvt nfet 1.0 um, 2 lvt nfet 1.26 um | 8.73 x 12.90 | 112.617 | sky130_fd_sc_hd__dlxtp_1, mux2_1 and two einvn_1, 38.786 um2 |
 
 The pins of each cell are given in the table below.
 
@@ -37,6 +39,12 @@ The pins of each cell are given in the table below.
 | rf_abuf | AT, AF | met1 | output | stripes across the decode-bus channel |
 | rf_cgate | EN, CLK | met1 | input | stripes across the decode-bus channel |
 | rf_cgate | CK | met1 | output | stripe across the decode-bus channel |
+| rf_wdrv | WD | met2 | input | vertical line, full height |
+| rf_wdrv | WBL, WBLB | met2 | output | the bit lines of rf_stcell, full height |
+| rf_olatch | RBL0, RBL1 | met2 | input | vertical lines from the top edge |
+| rf_olatch | HALF, RCK | met3 | input | horizontal tracks, full width |
+| rf_olatch | RD | met2 | output | vertical line to the bottom edge |
+| rf_olatch | RBH0, RBH1 | met2 | output | in line with RBL0 and RBL1, for the tiler to join |
 | all | VDD, VSS | met1 | supply | top and bottom rails |
 
 WBL and WBLB are a complementary pair, and so are RWL and RWLB. The sign-off configuration declares both pairs with `legal`, and the Verilog models return an unknown value for the other combinations. Both latches power up with Q low.
@@ -46,6 +54,16 @@ WBL and WBLB are a complementary pair, and so are RWL and RWLB. The sign-off con
 rf_wldrv, rf_abuf and rf_cgate share one width, so that the word-line drivers form a column at the left of the rows and six rf_abuf and two rf_cgate stack under it with mirrored rails. The left 6.80 um of that column is the decode-bus channel. The tiler draws the bus there as sixteen vertical met2 lines at a 0.40 um pitch (floorplan.py), and joins each pin with one via1 where its line crosses the pin's met1 stripe. Inside the channel a cell has no met2 or via1 of its own and no met1 but its rails and one stripe per bus pin across the whole channel, so the literal of each address bit in each row (true or complement line) is chosen only by where the tiler places that via. The word lines leave rf_wldrv on the met3 tracks of rf_stcell and rf_rport. rf_stcell carries WWL and rf_rport carries RWL and RWLB, so the tiler joins each track across the cell that does not draw it.
 
 The literals of each side settle while the clock is low, so rf_wldrv combines them first (a NAND3 and an inverter) and each clock edge passes only a NAND2 and at most one inverter. RWLB is driven by its own NAND2, and RWL and WWL each by a NAND2 and an inverter. rf_abuf is a static latch, transparent while CLK is low, with an inverter onto each of its two bus lines. rf_cgate latches EN while CLK is low and drives CK = CLK & EN through a NAND2 and an inverter. Wide pfets are drawn as 0.65 um fingers, where pfet_01v8 carries the most current per um at 0.40 V (12 nA/um at tt against 4.7 nA/um at 4 um). Each line inverter holds its idle line with at least two nfet fingers, because the off pfet fingers leak enough at fs when hot to lift a line held by one (finding P3 of doc/design_review.rst).
+
+### 2.2 Column cells and the split read bit line
+
+rf_wdrv and rf_olatch have the width of one bit pair (rf_stcell and rf_rport, 8.73 um) and stack under each bit column. rf_wdrv is mirrored under row 0 to share its VSS rail, and rf_olatch stands under rf_wdrv with VDD on its top edge. Its three rows fit beside the control column, which is eight rows high, so the column cells cost the block no height.
+
+rf_wdrv drives WBL = WD and WBLB = !WD at all times through two inverters with two 2.0 um nfet fingers and one 2.0 um pfet each, on the met2 lines of rf_stcell. WD passes through rf_olatch on met2, so both WD and RD reach the bottom edge of the block.
+
+The read bit line is cut between rows 3 and 4, because RCLK to RBL over eight rows took 2,782 ns at tt against the 2,500 ns of finding DR12. RBL0 carries rows 0 to 3 on the rf_rport line, and RBL1 carries rows 4 to 7 and runs down over rows 0 to 3 on a second met2 track at 5.65 um in the bit pair (floorplan.RBL1_X), which the tiler draws. Both lines pass through rf_wdrv to rf_olatch. HALF selects the half, high for rows 4 to 7. It is the latched RA[2] taken from a seventh rf_abuf whose clock is the gated read clock, so that HALF stands still while RCK is high and changes only after the output latches have closed (finding S4 of doc/design_review.rst).
+
+In rf_olatch each half drives only the gates of its own clocked input inverter, which is enabled while RCK is high and HALF selects that half, through a NAND2 and an inverter. The two drive the storage node, which an output inverter drives onto RD and a clocked feedback inverter holds while RCK is low. An inverter from RD drives two holders, clocked inverters that drive the held value onto RBH0 and RBH1 while RCK is low. The tiler joins each RBH to its half, so both halves stay at the last value read through an idle (finding DR9), and a read of the same value opens the latch onto its own level. The holders let go as RCK rises, before the word line of the read row turns its port on, so port and holder never drive against each other. A first schematic with transmission gates from the halves into the storage node put 17 fF of the latch on each half and took 2.9 us from RBL to RD in the read path at tt, so it was replaced (finding S3). The wide feedback and holder nfets keep a stored 0 and the held halves at fs when hot (findings S1 and S2).
 
 ## 3. Building and testing
 

@@ -85,6 +85,25 @@ def gds_records(path):
         at += length
 
 
+def edited_copy(source, target, layer_pair, change):
+    """Copy of a finished GDS with `change` applied to a drawn layer and its pin layer,
+    flattened, its labels kept."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    for layer in layer_pair:
+        shapes = top.shapes(layout.layer(*layer))
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        edited = change(kdb.Region(shapes))
+        shapes.clear()
+        shapes.insert(edited)
+        for text in texts:
+            shapes.insert(text)
+    layout.write(str(target))
+    return target
+
+
 def region(layers, lp):
     """The merged region of layer lp, empty when absent."""
     if lp in layers:

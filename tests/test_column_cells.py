@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import read_gds, region, um
+from conftest import edited_copy, read_gds, region, um
 from test_generators import _drawn, _layers, edge_profile
 
 from irvane.layout import floorplan as fp
@@ -93,25 +93,6 @@ def line_faults(layers, record, lines):
         if not any(cut.bbox().overlaps(line.bbox()) for line in boxes):
             faults.append(f"via1 {cut.bbox()} off the lines")
     return faults
-
-
-def shifted_copy(source, target, change):
-    """Copy of a finished GDS with `change` applied to its flat met2 and met2 pin shapes."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    top.flatten(True)
-    for layer in (MET2, MET2_PIN):
-        index = layout.find_layer(*layer)
-        shapes = top.shapes(index)
-        texts = [shape.text for shape in shapes.each() if shape.is_text()]
-        edited = change(kdb.Region(shapes))
-        shapes.clear()
-        shapes.insert(edited)
-        for text in texts:
-            shapes.insert(text)
-    layout.write(str(target))
-    return target
 
 
 # ------------------------------------------------------------------------------
@@ -206,7 +187,8 @@ MISTAKES = {
 @pytest.mark.parametrize("mistake", sorted(MISTAKES))
 def test_line_check_refuses_a_mistake(cells, built, tmp_path, mistake):
     lines = expected_lines(line_widths(cells))
-    copy = shifted_copy(built / "gds" / "rf_wdrv.gds", tmp_path / "rf_wdrv.gds", MISTAKES[mistake])
+    copy = edited_copy(built / "gds" / "rf_wdrv.gds", tmp_path / "rf_wdrv.gds", (MET2, MET2_PIN),
+                       MISTAKES[mistake])
     _, layers = read_gds(copy)
     assert line_faults(layers, fp.WDRV, lines) != []
 

@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import read_gds, region, um
+from conftest import edited_copy, read_gds, region, um
 from test_generators import _net_of
 
 from irvane.layout import floorplan as fp
@@ -158,24 +158,6 @@ def test_tracks_run_the_full_width(layers):
 # ------------------------------------------------------------------------------
 # the checks on drawn mistakes
 # ------------------------------------------------------------------------------
-
-def edited_copy(source, target, layer_pair, change):
-    """Copy of a finished GDS with `change` applied to a drawn layer and its pin layer."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    top.flatten(True)
-    for layer in layer_pair:
-        shapes = top.shapes(layout.layer(*layer))
-        texts = [shape.text for shape in shapes.each() if shape.is_text()]
-        edited = change(kdb.Region(shapes))
-        shapes.clear()
-        shapes.insert(edited)
-        for text in texts:
-            shapes.insert(text)
-    layout.write(str(target))
-    return target
-
 
 def _box(x, low, high, half=fp.BITLINE_HALF):
     return kdb.Region(kdb.Box(um(x - half), um(low), um(x + half), um(high)))

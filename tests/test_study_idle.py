@@ -288,9 +288,10 @@ def test_command_refuses_garbled_data(tmp_path, case):
 # line of row 4 is off and lets the column float with static inputs until the idle
 # ends. It starts the nodes inside the port stacks at their DC levels, which the
 # bench reaches only slowly after the data change, and its RBL1 drifted 3.2 %
-# further (193.9 against 187.8 mV). Taken from the wrong rail the figure would read
-# 212 mV, 9 % above the case, and RBL0 or the level as the idle starts are further
-# off, so a bound of 6 % fails each of them.
+# further (203.9 against 195.6 mV). RBL1 ends near half the supply, where a figure
+# taken from the wrong rail reads only 4 % off, so RBL0 is compared as well: it
+# drifts up to 393.1 mV, and from the wrong rail it would read 6.9 mV. A
+# bound of 6 % fails either mistake and a start from the wrong level.
 CELLS           = ("rf_rport", "rf_olatch")
 SCHEMATICS      = Path(ROOT) / "cells"
 JOINED          = "xlatch  rbl0 rbl1 half rck rd rbl0 rbl1 vdd 0 rf_olatch"
@@ -338,8 +339,9 @@ def drift(tmp_path_factory):
     return figures, case
 
 
-def test_floating_half_matches_second_deck(drift):
+@pytest.mark.parametrize("half", ["rbl0", "rbl1"])
+def test_floating_half_matches_second_deck(drift, half):
     figures, case = drift
-    assert case["rbl1_end_mv"] > 20.0, case
-    assert figures["rbl1_idle0_mv"] == pytest.approx(case["rbl1_end_mv"],
-                                                     rel=DRIFT_AGREEMENT), (figures, case)
+    assert case[f"{half}_end_mv"] > 20.0, case
+    assert figures[f"{half}_idle0_mv"] == pytest.approx(case[f"{half}_end_mv"],
+                                                        rel=DRIFT_AGREEMENT), (figures, case)

@@ -50,6 +50,7 @@ crd     rd   0    10f
 
 .tran 10n {stop} 0 100n
 
+.meas tran rbl0_end_mv find par('1000*v(rbl0)') at={float}
 .meas tran rbl1_end_mv find par('1000*v(rbl1)') at={float}
 
 .end

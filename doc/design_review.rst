@@ -69,8 +69,8 @@ The plan of the rf8x8 was reviewed once before design work, by reviewers who had
      - After a long idle at sf the floating RBL leaks low, and the next read of a 1 glitches RD.
      - medium
      - The output latch drives RBL with its held value while the read clock is low.
-     - access bench case after a 200 us idle at sf
-     - Steps 4 and 6, open.
+     - access bench case after a 200 us idle at sf; idle bench (benches/idle.sp)
+     - Step 4, run at tt and ss: the idle bench in the sign-off run in ``bash .ci/run`` on commit d6457f6 leaves both halves within 0.3 mV of their rail after 200 us and RD within 1.9 mV in the next read, against goals of 40 mV. The other corners run through ``make corners``, which has not run on this bench yet, and the access bench case is step 6.
    * - DR10
      - A checkerboard lets a decode error between rows of equal parity pass.
      - medium
@@ -254,13 +254,13 @@ The plan was revised after step 1: the control cell was split into an address la
      - high
      - The holder is a separate three-state output (RBH), RBL stays a plain input, and the tiler joins the two in the block.
      - signoff logic, liberty and arcs on rf_olatch
-     - Open. rf_olatch is the second half of step 4 and stands in signoff/pending (irvane:cell:rf_olatch).
+     - Covered for logic, liberty and delay arcs in the sign-off run in ``bash .ci/run`` on commit d6457f6: RBH0 and RBH1 are three-state outputs, and RBL0, RBL1 and HALF are inputs that the logic check drives. Sign-off simulates no setup, hold or width of rf_olatch, which tests/test_olatch_constraints.py checks instead (irvane:tool:olatch_constraints).
    * - DR12
      - The access budget at tt sums to 2,900 ns of the 3,000 ns limit with RBL timed from an ideal enable, while a word-line edge of 0.5 to 1 us into eight 2.0 um gates delays RBL further.
      - high
      - The read path from RCLK to RBL is timed as soon as rf_wldrv exists. Above 2,500 ns at tt, RBL is split into two halves of four rows before the block is tiled.
      - read-path bench (benches/readpath.sp); access bench, row access_tt
-     - Run. The read-path bench in the sign-off run in `bash .ci/run` on commit c8bfaf2 gives RCLK to RBL of 2,782 ns (read of 1) and 2,264 ns (read of 0) at tt on extracted cells, so RBL is to be split. The row read_path_tt stands in signoff/pending until the split is built. The word-line edges add 11 to 12 % to the RBL stage, less than the 40 % of the finding.
+     - Run. The read-path bench in the sign-off run in `bash .ci/run` on commit c8bfaf2 gives RCLK to RBL of 2,782 ns (read of 1) and 2,264 ns (read of 0) at tt on extracted cells, so RBL is to be split. The row read_path_tt stands in signoff/pending until the split is built. The word-line edges add 11 to 12 % to the RBL stage, less than the 40 % of the finding. RBL was split (section 8), and on the split column the same bench gives 2,442 ns at tt on commit d6457f6, so read_path_tt passes. RCLK to RD is 4,719 ns, over the access limit, which stands in signoff/pending (irvane:budget:output_latch).
    * - DR13
      - With RCLK tied to the inverse of WCLK, a read of the word written in the preceding phase starts while the cell still settles, so an access arc measured on settled data passes while RD latches stale data.
      - high in that mode
@@ -324,7 +324,7 @@ The word-line driver of the plan was a NAND of three literals and the clock foll
      - low
      - The turn-off delays are stated from Liberty and the WD hold of the block is taken from them. A port against holder case is run when rf_olatch exists.
      - Liberty of rf_wldrv; output-latch bench (second half of step 4)
-     - Turn-off delays in the README. The fight case is open with rf_olatch (irvane:cell:rf_olatch).
+     - Turn-off delays in the README. In the idle bench the port of the read row stays on for 2.5 us after RCK falls, while the holders drive its half, and both halves and RD stay within 1.9 mV of their rails at tt and ss in the sign-off run in ``bash .ci/run`` on commit d6457f6. The two drive the same value there, because the latch has just taken it from that port.
    * - P6
      - The 0.65 um pfet fingers leak several times more per um than wide pfets, so the row side draws more standby current than the 64 storage cells.
      - low
@@ -439,6 +439,6 @@ The read-path bench of step 4 gave 2,782 ns from RCLK to RBL at tt, over the 2,5
    * - S7
      - 28 devices with the widths of the plan do not fit in 8.73 x 4.30 um.
      - medium
-     - rf_olatch is two or more rows high, under the rf_wdrv row. The control column beside it is eight rows high, so the column cells cost the block no height.
+     - rf_olatch is three rows high (8.73 x 12.90 um, 40 devices in 54 fingers after the fix of S3), under the rf_wdrv row. The control column beside it is eight rows high, so the column cells cost the block no height.
      - signoff drc and lvs on rf_olatch; the kit's full deck on the abutment arrays
      - Fix applied.

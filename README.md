@@ -94,13 +94,13 @@ The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off.
 
 ## 4. Layout flow
 
-Each cell is generated in Python with PDKMaster 0.12.1 and the technology of c4m-pdk-sky130 0.2.7 (irvane/layout/stcell.py, sixtcell.py, rport.py, wldrv.py, abuf.py and cgate.py), and every generator takes its outline, rails, tracks and pin places from the cell records of irvane/layout/floorplan.py. The generator builds the cell's circuit and places its devices, contacts and wires through the PDKMaster layouter. The schematics in cells/ are written by hand and are never derived from the layout.
+Each cell is generated in Python with PDKMaster 0.12.1 and the technology of c4m-pdk-sky130 0.2.7 (irvane/layout/stcell.py, sixtcell.py, rport.py, wldrv.py, abuf.py, cgate.py, wdrv.py and olatch.py), and every generator takes its outline, rails, tracks and pin places from the cell records of irvane/layout/floorplan.py. The generator builds the cell's circuit and places its devices, contacts and wires through the PDKMaster layouter. The schematics in cells/ are written by hand and are never derived from the layout.
 
 The GDS that this stack writes for sky130A needs one post-processing step (irvane/layout/postprocess.py), because it writes taps on diff (65/20) instead of tap (65/44), draws no npc (95/20) and writes no cell boundary (235/4). The step moves diffusion that touches no poly to tap, adds npc with 0.1 um enclosure over every poly contact, raises the lvtn enclosure of every lvt gate to 0.18 um (rule lvtn.4b, where the stack draws 0.125 um along the width), and writes the boundary. The stack has no LEF writer, so irvane/layout/lef.py writes the abstract from the finished GDS.
 
 c4m-flexcell 0.4.7 is installed with the stack but not used. It builds only fixed-height row cells (5.6 um), and its generators reject a 0.42 um lvt nfet.
 
-The kit's KLayout deck, sky130A.lydrc, is shipped with its front-end switch off, and the sign-off deck leaves out rules such as lvtn.4b and n/psdm.8 that this layout style can break. `make` therefore writes a copy with the switch on into build/drc, and `make test` runs it on every cell. It also runs on two abutment arrays (irvane/layout/abut.py), one with rf_stcell and one with rf_6tcell beside rf_rport, because sign-off judges abutment only for row cells. Each holds three rows of rf_wldrv and two bits, with the control column of six rf_abuf and two rf_cgate under the driver column, and every other row mirrored so that neighbouring rows share a rail.
+The kit's KLayout deck, sky130A.lydrc, is shipped with its front-end switch off, and the sign-off deck leaves out rules such as lvtn.4b and n/psdm.8 that this layout style can break. `make` therefore writes a copy with the switch on into build/drc, and `make test` runs it on every cell. It also runs on two abutment arrays (irvane/layout/abut.py), one with rf_stcell and one with rf_6tcell beside rf_rport, because sign-off judges abutment only for row cells. Each holds three rows of rf_wldrv and two bits, with the control column of six rf_abuf and two rf_cgate under the driver column, rf_wdrv and rf_olatch under each bit column, and every other row mirrored so that neighbouring rows share a rail.
 
 ## 5. Characterisation
 
@@ -122,8 +122,11 @@ The periphery cells take the same slews and the loads below at both corners, whi
 | rf_wldrv | WWL, RWL, RWLB | 4, 12, 24, 38, 60 |
 | rf_abuf | AT, AF | 2, 5, 12, 30, 60 |
 | rf_cgate | CK | 20, 50, 100, 200, 300 |
+| rf_wdrv | WBL, WBLB | 5, 12, 25, 50, 100 |
+| rf_olatch | RD | 2, 5, 10, 20, 40 |
+| rf_olatch | RBH0, RBH1 | 5, 10, 20, 40, 80 |
 
-The constraint tables use the first, middle and last slew of the grid for both the clock and the data pin. rf_abuf and rf_cgate are latches on the inverse of CLK, so A and EN have setup and hold at the rising edge of CLK, where the latch closes, and CLK carries a minimum low pulse width (a min_pulse_width group with a fall_constraint, as the kit's latches write it).
+The constraint tables use the first, middle and last slew of the grid for both the clock and the data pin. rf_abuf and rf_cgate are latches on the inverse of CLK, so A and EN have setup and hold at the rising edge of CLK, where the latch closes, and CLK carries a minimum low pulse width (a min_pulse_width group with a fall_constraint, as the kit's latches write it). rf_olatch is a latch on RCK with data_in "(RBL0&!HALF)|(RBL1&HALF)", so RBL0, RBL1 and HALF have setup and hold at the falling edge of RCK, and RCK carries a minimum high width (a rise_constraint). WWL of rf_stcell and rf_6tcell carries a minimum high width too, because a word line shorter than the write does not write the cell (finding F1).
 
 ### 5.2 Definitions
 
@@ -140,6 +143,10 @@ The figures of the Liberty files are defined as follows.
 | Leakage | Power of the supply and of every input source, at gmin 1e-15. rf_stcell with WWL low gives the mean over both stored values, and the cell figure is the mean over the listed states. |
 | Setup and hold of A and EN | As for WBL, against CLK rising through 50 %. The stored value is judged on AT and AF, or on CK while CLK stays high, and the hold tables are named by the edge of the data. |
 | Minimum low width of CLK | Least low pulse of CLK, from 50 % to 50 %, after which the outputs settle to the value waiting at the data pin, the worse of both values. Bisected and written with the margin of setup, so that the cell works at the figure and fails 30 % short of it. |
+| Minimum high width of WWL | As for CLK, a high pulse of WWL onto a cell that holds the complement of WBL, which must end within 10 % of the supply from its new rails and hold them. A trial whose first write did not take is an error, not a short pulse. |
+| Setup, hold and RCK width of rf_olatch | As for rf_abuf, against RCK falling, judged on RD with the lightest load on RD and the holders. RBL0 is timed with HALF low and RBL1 with HALF high. HALF is timed with RBL0 low and RBL1 high, so that it stores its own level. The width is the worse of the RBL0 and RBL1 runs. |
+| Delays of rf_olatch | Each data arc in every side state that lets it through, the slowest written: RBL0 with RBL1 at either level, RBL1 with RBL0 at either level, HALF with the halves at opposite levels (non-unate), and RCK rising onto a held value of either polarity with HALF at either level. |
+| Holder enable and disable | From RCK falling through 50 % to RBH0 or RBH1 at 50 %, each output held at the rail opposite the latched value until the ramp starts. The disable is taken as for rf_rport, from the holder's conduction current into its output held at mid-rail as RCK rises. The holder capacitance is charge over swing with RCK high, so with the holder off. |
 | Internal energy | Energy from VDD over the output edge, less the mean of the steady power before and after it over the same window, and less C·VDD² of the load for a rising output. The energy of rf_stcell is written on Q only, so that a write is counted once. |
 
 ### 5.3 Figures
@@ -153,12 +160,14 @@ The table below gives the middle entry of each table (input slew 250 ns at tt an
 | rf_stcell | Setup of WBL, rise / fall | 475 / 473 ns | 1,859 / 1,854 ns |
 | rf_stcell | Hold of WBL, rise / fall | -55 / -53 ns | -154 / -140 ns |
 | rf_stcell | Write-to-read time | 1,906 ns | 7,009 ns |
+| rf_stcell | Minimum high width of WWL | 483 ns | 1,898 ns |
 | rf_stcell | Pin capacitance WBL / WBLB / WWL | 2.59 / 2.69 / 4.36 fF | 2.71 / 2.81 / 4.28 fF |
 | rf_stcell | Leakage, mean of states | 2.46 pW | 0.29 pW |
 | rf_6tcell | WWL rising to Q, rise / fall | 553 / 251 ns | 2,099 / 985 ns |
 | rf_6tcell | Setup of WBL, rise / fall | 446 / 445 ns | 1,759 / 1,754 ns |
 | rf_6tcell | Hold of WBL, rise / fall | -65 / -64 ns | -173 / -164 ns |
 | rf_6tcell | Write-to-read time | 791 ns | 2,549 ns |
+| rf_6tcell | Minimum high width of WWL | 453 ns | 1,795 ns |
 | rf_6tcell | Pin capacitance WBL / WBLB / WWL | 2.58 / 2.67 / 4.34 fF | 2.70 / 2.79 / 4.25 fF |
 | rf_6tcell | Leakage, mean of states | 1.38 pW | 0.16 pW |
 | rf_rport | QB to RBL, rise / fall | 937 / 554 ns | 2,722 / 2,048 ns |
@@ -167,13 +176,36 @@ The table below gives the middle entry of each table (input slew 250 ns at tt an
 | rf_rport | Pin capacitance QB / RWL / RWLB / RBL (disabled) | 4.52 / 3.24 / 2.48 / 3.72 fF | 4.35 / 3.07 / 2.48 / 3.90 fF |
 | rf_rport | Leakage, mean of states | 0.73 pW | 0.11 pW |
 
+The column cells are given in the table below at the same input slews, with 25 fF on WBL and WBLB, 10 fF on RD and 20 fF on RBH0 and RBH1.
+
+| Cell | Figure | tt | ss |
+|---|---|---|---|
+| rf_wdrv | WD to WBL, rise / fall | 1,067 / 1,740 ns | 3,441 / 5,130 ns |
+| rf_wdrv | WD to WBLB, rise / fall | 853 / 317 ns | 2,554 / 1,226 ns |
+| rf_wdrv | Pin capacitance WD | 8.30 fF | 8.08 fF |
+| rf_wdrv | Leakage, mean of states | 3.69 pW | 0.51 pW |
+| rf_olatch | RBL0 to RD / RBL1 to RD, rise / fall | 1,410 / 1,082 and 1,419 / 1,118 ns | 6,626 / 3,387 and 6,681 / 3,592 ns |
+| rf_olatch | HALF to RD, rise / fall | 3,293 / 2,742 ns | 17,830 / 14,962 ns |
+| rf_olatch | RCK rising to RD, rise / fall | 2,987 / 2,489 ns | 16,947 / 14,515 ns |
+| rf_olatch | Setup of RBL0 / RBL1 to RCK falling, rise / fall | 691 / 474 and 699 / 523 ns | 4,331 / 1,150 and 4,404 / 1,407 ns |
+| rf_olatch | Hold of RBL0 / RBL1, rise / fall | -474 / -349 and -489 / -388 ns | -3,385 / -873 and -3,474 / -1,064 ns |
+| rf_olatch | Setup / hold of HALF, rise / fall | 2,402 / 2,310 and -2,034 / -1,998 ns | 15,472 / 13,384 and -13,487 / -11,654 ns |
+| rf_olatch | Minimum high width of RCK | 2,359 ns | 15,211 ns |
+| rf_olatch | RCK falling to RBH0, rise / fall | 1,334 / 1,350 ns | 3,740 / 4,870 ns |
+| rf_olatch | RCK rising to RBH0 off, 0 to Z / 1 to Z | 520 / -9 ns | 3,260 / -126 ns |
+| rf_olatch | Pin capacitance RBL0 / RBL1 / HALF / RCK | 5.15 / 5.33 / 5.44 / 12.98 fF | 5.00 / 5.18 / 5.35 / 12.83 fF |
+| rf_olatch | Pin capacitance RBH0 / RBH1, holder off | 2.49 / 2.36 fF | 2.59 / 2.45 fF |
+| rf_olatch | Leakage, mean of states | 17.5 pW | 2.77 pW |
+
+The select and the clock reach the input inverters through the enable NAND2 and inverter, so HALF and RCK take about twice as long to RD as the halves, and HALF needs a long setup. Both settle before the port drives its half in a read, because the word line of the row rises one rf_wldrv delay after RCK and HALF stands from the low phase on. The holders turn off as RCK rises, 520 ns for a holder of 0 at tt by the conduction current, and the word line of the read row turns its port on about 550 ns after RCK (section 6.2), so a holder and a port drive a half together only briefly. The read-path bench includes that overlap.
+
 A write is closed by the falling WWL, but the storage nodes settle for longer than the setup time, because the ST latch regenerates slowly near 0.4 V. That settling is kept out of setup, so that the cell still fails 30 % short of its setup time, and is given as the write-to-read time: with WBL arriving at the setup time of the middle constraint entry, the time from WWL falling through 50 % until both Q and QB are within 10 % of the supply from their rails, the worse of the two written values. A read of a cell must not start earlier than that after its write. Liberty has no place for this figure, so the characteriser writes it, with the settling of each node after each write, to build/lib/rf8x8_tt.figures and rf8x8_ss.figures.
 
-The periphery cells are judged at the loads of the lines they drive in the slice, listed in the table below. Each load is the pin capacitance of the cells on the line, from Liberty, plus the wire from the nominal extract style of the kit's Magic tech file (benches/readpath.sp gives the figures per um). The read clock line also carries an allowance of 40 fF for the clock inputs of the eight output latches, which are not drawn yet.
+The periphery cells are judged at the loads of the lines they drive in the slice, listed in the table below. Each load is the pin capacitance of the cells on the line, from Liberty, plus the wire from the nominal extract style of the kit's Magic tech file (benches/readpath.sp gives the figures per um). The read clock line also carries the RCK inputs of the eight output latches, 12.98 fF each at tt.
 
 | Line | Driver | Load at tt / ss |
 |---|---|---|
-| Read clock | rf_cgate CK | 8 rf_wldrv RCK inputs, 64.5 um of met2, 40 fF: 205.6 / 202.3 fF |
+| Read clock | rf_cgate CK | 8 rf_wldrv and 8 rf_olatch RCK inputs, 64.5 um of met2: 269.4 / 266.1 fF |
 | Write clock | rf_cgate CK | 8 rf_wldrv WCK inputs, 64.5 um of met2: 75.0 / 73.8 fF |
 | RWLB, RWL | rf_wldrv | 8 rf_rport inputs, met3 over 8 rf_stcell: 26.5 / 26.5 fF and 34.6 / 33.3 fF |
 | WWL | rf_wldrv | 8 rf_stcell inputs, met3 over 8 rf_rport: 40.1 / 39.4 fF |
@@ -183,15 +215,15 @@ The stage delays at those loads, read from lib/rf8x8_tt.lib and rf8x8_ss.lib by 
 
 | Stage | tt | ss | Budget at tt / ss |
 |---|---|---|---|
-| rf_cgate, CLK to CK rising, read clock line | 607.8 ns | 2,018.6 ns | about 400 / 1,600 ns |
+| rf_cgate, CLK to CK rising, read clock line | 688.0 ns | 2,237.2 ns | about 400 / 1,600 ns |
 | rf_cgate, CLK to CK rising, write clock line | 439.6 ns | 1,555.2 ns | about 400 / 1,600 ns |
-| rf_wldrv, RCK to RWLB falling | 487.8 ns | 1,613.8 ns | about 500 / 2,000 ns |
-| rf_wldrv, RCK to RWL rising | 759.9 ns | 2,449.1 ns | about 500 / 2,000 ns |
+| rf_wldrv, RCK to RWLB falling | 551.1 ns | 1,782.1 ns | about 500 / 2,000 ns |
+| rf_wldrv, RCK to RWL rising | 822.9 ns | 2,617.1 ns | about 500 / 2,000 ns |
 | rf_wldrv, WCK to WWL rising | 631.0 ns | 2,105.3 ns | about 500 / 2,000 ns |
 | rf_abuf, CLK falling to AT, rise / fall | 1,958 / 1,580 ns | 7,017 / 5,950 ns | |
 | rf_abuf, CLK falling to AF, rise / fall | 1,590 / 2,430 ns | 4,868 / 9,783 ns | |
 
-RWLB enables the pull-up of the read port, which is the slower read (section 6.2), so it takes the widest NAND2 and holds its budget. The clock line is dominated by the RCK inputs of the eight drivers (18.6 fF each), where the two NAND2 of each row take the clock on 9 um of nfet gate and three pfet fingers. The address latch takes longest, through its clocked input inverter and storage inverter, whose devices were widened to 1.0 um nfets and two pfet fingers for that reason (finding F13 of doc/design_review.rst). Its delay falls in the clock's low phase and so sets the minimum low width of the block clocks (finding P1), not the access time.
+RWLB enables the pull-up of the read port, which is the slower read (section 6.2), so it takes the widest NAND2. It held its budget until the output latches joined the read clock line, whose slower edge now takes it 10 % over. The clock line is dominated by the RCK inputs of the eight drivers (18.6 fF each) and of the eight output latches (13.0 fF each), where the two NAND2 of each row take the clock on 9 um of nfet gate and three pfet fingers. The address latch takes longest, through its clocked input inverter and storage inverter, whose devices were widened to 1.0 um nfets and two pfet fingers for that reason (finding F13 of doc/design_review.rst). Its delay falls in the clock's low phase and so sets the minimum low width of the block clocks (finding P1), not the access time.
 
 The latch figures of the two control cells, the middle entries of their tables, are listed below.
 
@@ -212,21 +244,22 @@ The row side of one slice (eight rf_wldrv, six rf_abuf, two rf_cgate) thus leaks
 
 ### 5.4 Verilog models
 
-The behavioural models are written by hand in irvane/char/models. irvane/char/verilog.py adds to each a specify block taken from the committed Liberty files and writes cells/NAME.v. Each delay, setup and hold is the middle entry of its table, as a min:typ:max triplet with min and typ from tt and max from ss. Setup and hold take the larger of the rise and fall constraint. The latches of rf_abuf and rf_cgate are transparent while CLK is low, so their setup and hold are checked against posedge CLK, and the minimum low width of CLK is a $width check on negedge CLK. The opening of a latch (CLK falling to AT and AF) is written as a path from CLK.
+The behavioural models are written by hand in irvane/char/models. irvane/char/verilog.py adds to each a specify block taken from the committed Liberty files and writes cells/NAME.v. Each delay, setup and hold is the middle entry of its table, as a min:typ:max triplet with min and typ from tt and max from ss. Setup and hold take the larger of the rise and fall constraint. The latches of rf_abuf and rf_cgate are transparent while CLK is low, so their setup and hold are checked against posedge CLK, and the minimum low width of CLK is a $width check on negedge CLK. rf_olatch is transparent while RCK is high, so RBL0, RBL1 and HALF are checked against negedge RCK and its width is a $width check on posedge RCK, as WWL of rf_stcell and rf_6tcell is on posedge WWL. The opening of a latch (CLK falling to AT and AF) is written as a path from CLK.
 
 ## 6. Benches
 
 ### 6.1 Method
 
-Five benches in benches/ measure the storage latches, the read bit line and the read path. Each is a plain ngspice deck that sign-off runs at every corner of its configuration on the extracted netlists, with the models, temperature, supply and cells in front of it, and each prints its figures as name = number. The butterfly, hysteresis and read-path benches write their waveforms, and irvane/study/butterfly.py, hysteresis.py and readpath.py compute the figures from them. Every bench sets gmin to 1e-15, because the default of 1e-12 carries as much current as the devices at -40 °C.
+Six benches in benches/ measure the storage latches, the read bit line, the read path and the idle of the output latch. Each is a plain ngspice deck that sign-off runs at every corner of its configuration on the extracted netlists, with the models, temperature, supply and cells in front of it, and each prints its figures as name = number. The butterfly, hysteresis, read-path and idle benches write their waveforms, and irvane/study/butterfly.py, hysteresis.py, readpath.py and idle.py compute the figures from them. Every bench sets gmin to 1e-15, because the default of 1e-12 carries as much current as the devices at -40 °C.
 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
 | butterfly | rf_stcell and rf_6tcell, each alone and with rf_rport enabled and RBL at 0 or at VDD, bit lines holding the opposite data | For each stored state, Q forced in one instance and QB in another, each by a ramp of 1 s from the stored state to the other rail | hold_snm_mv, read_snm_mv, and the same with _6t, the lesser of the two states, and each state apart |
 | hysteresis | rf_stcell with Q forced, and a plain inverter of minimum devices on the same node | Triangle from 0 to VDD and back, 1 s per half at 0.40 V and e times slower for every 40 mV below | rising_mv, falling_mv, hysteresis_mv, hysteresis_lag_mv |
 | readlevel | Eight rf_rport on one RBL with 10 fF, one enabled and seven disabled holding the opposite value, a column for each read value | RWL and RWLB switched at 100 ns with 10 ns edges, RBL starting at the opposite rail, 10 ms window | rbl_read1_mv, rbl_read0_mv at the end of the window, read1_ns and read0_ns from the enable edge to RBL at 50 %, drift over the last fifth |
-| readpath | rf_cgate with EN high, its clock line with 64.5 um of met2 and 40 fF for the output latches, eight rf_wldrv rows on it (row 0 selected), an 8 by 8 array of rf_rport with the met3 of each row over its rf_stcell, and one RBL column with 10 fF, the seven unselected ports holding the opposite value | RCLK rising with a 70 ns edge, 20 us high and 40 us low, a read of 1 and then of 0, RBL starting at the opposite rail | rclk_rbl1_ns, rclk_rbl0_ns and their worse, rclk_rbl_ns, from RCLK at 50 % to RBL at 50 %, and the stage times clk_ck, ck_rwlb and ck_rwl with the slews of CK, RWLB and RWL |
-| write | A column of eight rf_stcell, and one of eight rf_6tcell, driven by a pair of inverters of 2.0 um devices (the planned write driver) | WD set 590 us ahead of a 300 us WWL pulse, a write of 1 and then of 0 into a cell whose column holds the opposite data | write1_ns, write0_ns from WWL at 50 % to Q crossing QB, and Q and QB 1 us after WWL falls through 50 %, with _6t for rf_6tcell |
+| readpath | rf_cgate with EN high, its clock line with 64.5 um of met2 and the RCK inputs of eight rf_olatch (one an instance), eight rf_wldrv rows on it (row 7 selected), an 8 by 8 array of rf_rport with the met3 of each row over its rf_stcell, split into RBL0 halves (rows 0 to 3) and RBL1 halves (rows 4 to 7) with their met2, and the rf_olatch of column 0 with HALF high and its holders joined, 10 fF on RD; the other ports hold the opposite value and the other columns have ideal holders | RCLK rising with a 70 ns edge, 20 us high and 40 us low, a read of 1 and then of 0, RBL and RD starting at the opposite rail | rclk_rbl1_ns, rclk_rbl0_ns and their worse, rclk_rbl_ns, from RCLK at 50 % to RBL1 at 50 %, rclk_rd1_ns and rclk_rd0_ns to RD at 50 %, and the stage times clk_ck, ck_rwlb and ck_rwl with the slews of CK, RWLB and RWL |
+| write | A column of eight rf_stcell, and one of eight rf_6tcell, driven by a pair of inverters of 2.0 um devices (the driver as first planned), and a column of eight rf_stcell driven by rf_wdrv with the met2 of the bit lines over eight rows, written in row 7 at the far end | WD set 590 us ahead of a 300 us WWL pulse, a write of 1 and then of 0 into a cell whose column holds the opposite data; the rf_wdrv column repeats the sequence after the first two | write1_ns, write0_ns from WWL at 50 % to Q crossing QB, and Q and QB 1 us after WWL falls through 50 %, with _6t for rf_6tcell and _wdrv for the column on rf_wdrv |
+| idle | rf_olatch with RBH0 and RBH1 joined to RBL0 and RBL1, four disabled rf_rport on each half holding the value opposite to the read (the read row holding it), the met2 of both halves | A read of 1 from row 0 and of 0 from row 4, each followed by RCK low for 200 us and a second read of the same value, with the word line 2.5 us behind RCK | rbl0 and rbl1 distance from the rail as the idle ends, the greatest distance of RD from its rail from the opening of the second read to its close, and their worst, rbl_idle_mv and rd_glitch_mv |
 
 The butterfly margin of a state is the side of the largest square that fits in that state's lobe, found along the lines QB - Q = k. A butterfly whose curves leave no lobe for a state gives 0 mV, and data that cannot be read stops the run with an error. The hysteresis thresholds are the input levels at which the output crosses half the supply while the triangle rises and while it falls. The plain inverter has no hysteresis of its own, so its difference of thresholds is the lag of the triangle. The sweeps run with backward Euler, because the second-order methods overshoot by several mV when a node switches within one time step.
 
@@ -248,18 +281,38 @@ The figures below were printed by the sign-off run in `bash .ci/run` on commit 4
 | Write time of rf_6tcell, write of 1 / of 0 | 161 / 162 ns | 581 / 577 ns | |
 | Q and QB 1 us after a write of 1, rf_stcell | 400.0 / -0.1 mV | 400.0 / -15.3 mV | on the new side of 200 mV |
 
+The write through rf_wdrv, into row 7 at the far end of the bit lines, gave the figures below in the sign-off run in `bash .ci/run` on commit d6457f6. Its levels are bounded by the same rows as those of the first column.
+
+| Figure | tt | ss | Bound |
+|---|---|---|---|
+| Write time through rf_wdrv, write of 1 / of 0 | 172 / 174 ns | 611 / 628 ns | |
+| Q and QB 1 us after a write of 1 | 400.0 / -0.1 mV | 399.9 / -15.5 mV | on the new side of 200 mV |
+| Q and QB 1 us after a write of 0 | -0.1 / 400.0 mV | -15.4 / 400.0 mV | on the new side of 200 mV |
+
+The write through rf_wdrv is about a fifth faster than through the driver as first planned, because each of its lines has two 2.0 um nfet fingers.
+
 The read margin equals the hold margin, because rf_rport loads QB with gates only. The ST latch holds about 1.5 times the margin of the 6T latch at both corners. Its write takes 1.3 to 1.4 times as long as that of the 6T latch. At tt it takes about twice as long as with ideal bit lines, because the planned driver lets the low bit line rise during the write (finding F5 of doc/design_review.rst).
 
-The read-path bench gave the figures below in the sign-off run in `bash .ci/run` on commit c8bfaf2. Its row read_path_tt bounds RCLK to RBL at 2,500 ns at tt, above which RBL is split into two halves of four rows before the block is tiled (finding DR12). The read of 1 takes 2,782 ns, so the row misses and stands in signoff/pending, and the split falls to the output latch and the tiler.
+On commit c8bfaf2, before the split, the read-path bench gave 2,782 ns from RCLK to RBL at tt for a read of 1 over eight rows, against the 2,500 ns of its row read_path_tt, so RBL was split (section 2.2). On the split column, with row 7 read on RBL1 and the output latch in place, the sign-off run in `bash .ci/run` on commit d6457f6 gave the figures below. The row read_path_tt passes.
 
 | Figure | tt | ss |
 |---|---|---|
-| RCLK to RBL, read of 1 / read of 0 | 2,782 / 2,264 ns | 8,423 / 7,536 ns |
-| RCLK to CK (rf_cgate into the read clock line) | 567 ns | 1,760 ns |
-| CK to RWLB / CK to RWL (rf_wldrv) | 477 / 763 ns | 1,544 / 2,453 ns |
-| RWLB or RWL to RBL, read of 1 / read of 0 | 1,739 / 935 ns | 5,119 / 3,321 ns |
+| RCLK to RBL, read of 1 / read of 0 | 2,442 / 2,129 ns | 7,566 / 6,933 ns |
+| RCLK to RD, read of 1 / read of 0 | 4,719 / 3,551 ns | 19,723 / 16,520 ns |
+| RCLK to CK (rf_cgate into the read clock line) | 645 ns | 1,974 ns |
+| CK to RWLB / CK to RWL (rf_wldrv) | 550 / 836 ns | 1,740 / 2,647 ns |
+| RWLB or RWL to RBL, read of 1 / read of 0 | 1,247 / 648 ns | 3,852 / 2,310 ns |
 
-The last row is the remainder of the path. Against the read times of the readlevel bench from an ideal enable (1,565 and 832 ns at tt), the word-line edges of 325 and 194 ns (20 to 80 %) add 11 and 12 %, less than the 40 % that finding DR12 allowed for. With the output latch of about 400 ns still to come, the access time at tt would be near 3,200 ns against the limit of 3,000 ns without the split.
+The split took the RBL stage of a read of 1 from 1,739 to 1,247 ns, while the clock gate and the word line grew by 78 and 73 ns under the RCK inputs of the output latches. RD follows RBL by 2.3 us for a read of 1 and 1.4 us for a read of 0 at tt, because RBL ramps for 1,420 ns (read of 1) and 680 ns (read of 0) from 20 to 80 % and an inverter at 0.40 V moves its output only as its input nears the rail. The path to RD is therefore 4,719 ns at tt against the access limit of 3,000 ns of step 6, and the output-latch stage stands in signoff/pending with its figures (finding S3).
+
+The idle bench gave the figures below in the same run. Both are bounded by goals of 40 mV, 10 % of the supply, as a read is (finding DR9).
+
+| Figure | tt | ss |
+|---|---|---|
+| RBL0 / RBL1 from the rail after a read of 1 and 200 us idle | 0.0 / 0.1 mV | 0.0 / 0.1 mV |
+| RBL0 / RBL1 from the rail after a read of 0 and 200 us idle | 0.2 / 0.3 mV | 0.1 / 0.2 mV |
+| RD glitch in the next read, of 1 / of 0 | 0.4 / 0.5 mV | 1.1 / 1.9 mV |
+| rbl_idle_mv / rd_glitch_mv | 0.3 / 0.5 mV | 0.2 / 1.9 mV |
 
 ### 6.3 Cross-checks
 
@@ -287,16 +340,20 @@ Two characterisation figures that sign-off does not simulate again are compared 
 
 The 1-to-Z delay is the difference of two nearly equal times on the 417 ns ramp, the 10 % point of the current at 183 ns and RWL at 50 % at 208 ns, so it agrees only within 21 %, while the 10 % point itself agrees within 3 %. Both writes settle within 0.3 % of each other at tt, but in each the node that falls settles about 10 % later than the one that rises, so the comparison node by node tells the two writes apart.
 
-The read-path figure is compared at tt with the sum of the Liberty arcs of its three stages in tests/test_readpath_crosscheck.py, each arc read at the load and input slew that the bench gives it: rf_cgate CLK to CK into the read clock line, rf_wldrv RCK to RWLB (read of 1) or to RWL (read of 0), and the rf_rport enable arc into seven disabled ports and 10 fF. The sum is held within 20 % and each stage within 30 %, so a stage or a path off by a factor of 2 fails. The figures below come from the bench output of the sign-off run in `bash .ci/run` on commit c8bfaf2 and lib/rf8x8_tt.lib.
+The read-path figure is compared at tt with the sum of the Liberty arcs of its three stages in tests/test_readpath_crosscheck.py, each arc read at the load and input slew that the bench gives it: rf_cgate CLK to CK into the read clock line, rf_wldrv RCK to RWLB (read of 1) or to RWL (read of 0), and the rf_rport enable arc into the RBL1 half with three disabled ports, the RBL1 and RBH1 pins of rf_olatch and the wire. The sum is held within 20 % and each stage within 30 %, so a stage or a path off by a factor of 2 fails. The figures below come from the bench output of the sign-off run in `bash .ci/run` on commit d6457f6 and lib/rf8x8_tt.lib.
 
 | Read | Bench, gate / driver / port | Liberty, gate / driver / port | Bench total | Liberty sum |
 |---|---|---|---|---|
-| 1 | 567 / 477 / 1,739 ns | 608 / 457 / 1,696 ns | 2,782 ns | 2,761 ns |
-| 0 | 565 / 764 / 935 ns | 608 / 728 / 932 ns | 2,264 ns | 2,268 ns |
+| 1 | 645 / 550 / 1,247 ns | 688 / 518 / 1,164 ns | 2,442 ns | 2,370 ns |
+| 0 | 643 / 838 / 648 ns | 688 / 789 / 660 ns | 2,129 ns | 2,136 ns |
+
+The idle figures are compared at tt in tests/test_study_idle.py with a second deck, tests/cases/crosscheck_idle.sp, on the schematics. The bench runs with its holders cut, so that both halves drift, and the second deck starts from the bench's levels as the word line of the read of 0 turns off and lets the column float until the idle ends. The bench gives 393.1 mV for RBL0 and 195.6 mV for RBL1 from the rail of the read, and the second deck 392.4 and 204.0 mV, within the bound of 6 %. RBL1 ends near half the supply, where a figure taken from the wrong rail would be only 4 % off, so RBL0, which ends 6.9 mV from the other rail, is compared too.
+
+Sign-off's arcs check simulates none of the setup, hold and RCK width entries of rf_olatch. Its note says that no allowed input sequence shows them, because RBH0 and RBH1 stand at high impedance while the latch is open. tests/test_olatch_constraints.py stands in, on the extracted netlist at tt and ss. At the first grid point of each table it runs the characteriser's own trials and requires the latch to store at the figure for both values and to be disturbed 30 % short of it for at least one. The check is listed in signoff/pending under irvane:tool:olatch_constraints.
 
 ### 6.4 Corners
 
-`make corners` runs the four benches through signoff/rf8x8_corners.toml, which includes the sign-off configuration and adds ff, sf and fs at 25 °C and all five processes at -40 °C and 125 °C, all at 0.40 V. irvane/study/corners.py writes every figure at every corner into doc/corners.rst, with the run that made it, and lists the figures that miss the rows of the configuration. The run on commit 4b772af gives the misses below for rf_stcell and the read port, which stand in signoff/pending.
+`make corners` runs the benches through signoff/rf8x8_corners.toml, which includes the sign-off configuration and adds ff, sf and fs at 25 °C and all five processes at -40 °C and 125 °C, all at 0.40 V. irvane/study/corners.py writes every figure at every corner into doc/corners.rst, with the run that made it, and lists the figures that miss the rows of the configuration. The run on commit 4b772af gives the misses below for rf_stcell and the read port, which stand in signoff/pending.
 
 | Corner | Miss |
 |---|---|
@@ -305,7 +362,7 @@ The read-path figure is compared at tt with the sum of the Liberty arcs of its t
 | fs at 125 °C | RBL at 352.3 mV in a read of 0 |
 | fs at -40 °C | the write through the planned driver does not finish within 300 us |
 
-The read holds within 10 % of the rail at every process corner at 25 °C and at -40 °C, and at 125 °C at every corner but fs.
+The read holds within 10 % of the rail at every process corner at 25 °C and at -40 °C, and at 125 °C at every corner but fs. The idle bench, the write through rf_wdrv and the read path on the split column joined the configuration in this revision, and `make corners` has not run on them yet.
 
 ## 7. CI time
 

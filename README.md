@@ -366,27 +366,29 @@ The read holds within 10 % of the rail at every process corner at 25 °C and at 
 
 ## 7. CI time
 
-The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit 892d21d under `taskset -c 0,1` with an empty HOME, on 2026-12-20. Each step prints its own time in the CI log.
+The budget for CI is 60 minutes on 2 cores. The step times below were measured by `bash .ci/run` on a fresh clone of commit d6457f6 under `taskset -c 0,1` with an empty HOME, on 2026-12-21. Each step prints its own time in the CI log.
 
 | Step | Time |
 |---|---|
-| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 630 s |
-| of which characterisation, 12 cells and corners with 2 workers | 575 s |
-| pytest (685 tests, of which the cross-checks run ngspice) | 351 s |
-| full KLayout deck on the six cells and the two abutment arrays | 86 s |
-| `signoff run signoff/rf8x8.toml`, with the five benches at tt and ss and the cut_feedback fault | 251 s |
-| whole run | 1,318 s |
+| `make` (Python environment, layouts, LEF, extraction, characterisation, Verilog, abutment arrays, deck copy) | 909 s |
+| of which characterisation, 16 cells and corners with 2 workers | 866 s |
+| pytest (784 tests, of which the cross-checks and the rf_olatch constraint check run ngspice) | 428 s |
+| full KLayout deck on the eight cells and the two abutment arrays | 141 s |
+| `signoff run signoff/rf8x8.toml`, with the six benches at tt and ss and the cut_feedback fault | 394 s |
+| whole run | 1,873 s |
 
-The characterisation of one cell and corner took the processor times below in that run.
+The characterisation of one cell and corner took the processor times below in that run. The characteriser starts the longest, rf_olatch, rf_stcell and rf_cgate, first, so that no worker is left with one of them at the end.
 
 | Cell | Runs | tt | ss |
 |---|---|---|---|
-| rf_stcell | 774 | 181 s | 157 s |
-| rf_6tcell | 774 | 101 s | 84 s |
-| rf_rport | 105 | 13 s | 13 s |
-| rf_wldrv | 281 | 84 s | 65 s |
-| rf_abuf | 679 | 53 s | 50 s |
-| rf_cgate | 679 | 135 s | 116 s |
+| rf_olatch | 1,979 | 368 s | 381 s |
+| rf_stcell | 870 | 156 s | 153 s |
+| rf_6tcell | 870 | 81 s | 80 s |
+| rf_rport | 105 | 10 s | 10 s |
+| rf_wldrv | 281 | 61 s | 61 s |
+| rf_abuf | 679 | 48 s | 47 s |
+| rf_cgate | 679 | 110 s | 113 s |
+| rf_wdrv | 27 | 8 s | 7 s |
 
 The setup, hold and pulse-width searches make most of the runs. The time of rf_stcell has varied between CI runs by up to a factor of two with the same netlist, the same Liberty and the same ngspice commands (101 to 222 s on commits 8f49398 to 4b772af), so it follows the machine and its load. The characteriser prints the processor time of each cell and corner beside its wall time.
 

@@ -63,7 +63,7 @@ rf_wdrv drives WBL = WD and WBLB = !WD at all times through two inverters with t
 
 The read bit line is cut between rows 3 and 4, because RCLK to RBL over eight rows took 2,782 ns at tt against the 2,500 ns of finding DR12. RBL0 carries rows 0 to 3 on the rf_rport line, and RBL1 carries rows 4 to 7 and runs down over rows 0 to 3 on a second met2 track at 5.65 um in the bit pair (floorplan.RBL1_X), which the tiler draws. Both lines pass through rf_wdrv to rf_olatch. HALF selects the half, high for rows 4 to 7. In the block it is the latched RA[2], taken from a seventh rf_abuf whose clock is the gated read clock, so that HALF stands still while RCK is high and changes only after the output latches have closed (finding S4 of doc/design_review.rst). The tiler of step 5 places that rf_abuf, and until then the row irvane:review:S4_half_latch stands in signoff/pending.
 
-In rf_olatch each half drives only the gates of its own clocked input inverter, which is enabled while RCK is high and HALF selects that half, through a NAND2 and an inverter. The two drive the storage node, which an output inverter drives onto RD and a clocked feedback inverter holds while RCK is low. An inverter from RD drives two holders, clocked inverters that drive the held value onto RBH0 and RBH1 while RCK is low. The tiler joins each RBH to its half, so both halves stay at the last value read through an idle (finding DR9), and a read of the same value opens the latch onto its own level. The holders let go as RCK rises, about when the word line of the read row turns its port on, so port and holder overlap only briefly (section 5.3). A first layout with transmission gates from the halves into the storage node put 17.3 fF of the latch on each half, and in a sign-off run of it RD followed RBL by 2.9 us at tt (2,503 ns from RCLK to RBL, 5,378 ns to RD), so it was replaced (finding S3). The wide feedback and holder nfets keep a stored 0 and the held halves at fs when hot (findings S1 and S2).
+In rf_olatch each half drives only the gates of its own clocked input inverter, which is enabled while RCK is high and HALF selects that half, through a NAND2 and an inverter. The two drive the storage node, which an output inverter drives onto RD and a clocked feedback inverter holds while RCK is low. An inverter from RD drives two holders, clocked inverters that drive the held value onto RBH0 and RBH1 while RCK is low. The tiler joins each RBH to its half, so both halves stay at the last value read through an idle (finding DR9), and a read of the same value opens the latch onto its own level. The holders let go as RCK rises, about when the word line of the read row turns its port on, so port and holder overlap only briefly (section 5.3). A first layout with transmission gates from the halves into the storage node put 17.3 fF of the latch on each half, and in a sign-off run of it RD followed RBL by 2.9 us at tt (2,503 ns from RCLK to RBL, 5,378 ns to RD), so it was replaced (finding S3). The feedback nfets are 1.26 um and the holder nfets 2.0 um, so that at fs a stored 0 still holds at 70 °C and both halves stay within 40 mV of the rail up to 40 °C (findings S1 and S2).
 
 ## 3. Building and testing
 

@@ -75,6 +75,32 @@ def run_post(bench, *args, env=None):
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
+def refused(result):
+    """A post command that failed with one line on stderr and printed no figure."""
+    return result.returncode != 0 and result.stdout == "" and \
+        len(result.stderr.strip().splitlines()) == 1
+
+
+def garble(path, case, row=300):
+    """Spoil a written data file: a bad token, a short row or a nan in one row, no
+    header, or nothing at all."""
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[row].split()
+    if case == "token":
+        lines[row] = " ".join(fields[:3] + ["O.2"] + fields[4:]) + "\n"
+    elif case == "short_row":
+        lines[row] = " ".join(fields[:-1]) + "\n"
+    elif case == "nan":
+        lines[row] = " ".join(fields[:3] + ["nan"] + fields[4:]) + "\n"
+    elif case == "header":
+        lines = lines[1:]
+    elif case == "empty":
+        lines = []
+    else:
+        raise ValueError(f"no garbling named {case}")
+    path.write_text("".join(lines))
+
+
 def run_case(folder, name, fields, init=HSPICE):
     """Fill the placeholders of one case deck and run it."""
     text = (CASES / name).read_text()

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from decks import run_post
+from decks import garble, refused, run_post
 from irvane.study import readpath, waves
 from irvane.study.readpath import NoCrossing
 from irvane.study.waves import WaveError
@@ -97,11 +97,6 @@ def ns(samples):
 
 def run(*args, env=None):
     return run_post("readpath", *args, env=env)
-
-
-def refused(result):
-    return result.returncode != 0 and result.stdout == "" and \
-        len(result.stderr.strip().splitlines()) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -276,16 +271,6 @@ def test_command_refuses_without_a_file(tmp_path):
 def test_command_refuses_garbled_data(tmp_path, case):
     path = tmp_path / "run.dat"
     waves.write(path, *bench())
-    lines = path.read_text().splitlines(keepends=True)
-    fields = lines[300].split()
-    if case == "token":
-        lines[300] = " ".join(fields[:3] + ["O.2"] + fields[4:]) + "\n"
-    elif case == "short_row":
-        lines[300] = " ".join(fields[:-1]) + "\n"
-    elif case == "nan":
-        lines[300] = " ".join(fields[:3] + ["nan"] + fields[4:]) + "\n"
-    else:
-        lines = []
-    path.write_text("".join(lines))
+    garble(path, case)
     result = run(path)
     assert refused(result), result

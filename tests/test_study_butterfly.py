@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from decks import run_post
+from decks import refused, run_post
 from irvane.study import butterfly, waves
 from irvane.study.waves import WaveError
 
@@ -426,11 +426,6 @@ def spoil(lines, case):
     elif case == "no_st":
         header = header.replace("st_", "xx_")
     return [header, *rows]
-
-
-def refused(result):
-    return result.returncode != 0 and result.stdout == "" and \
-        len(result.stderr.strip().splitlines()) == 1
 
 
 # the part of the message that shows the check that refused the file

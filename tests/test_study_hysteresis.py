@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from decks import run_post
+from decks import refused, run_post
 from irvane.study import hysteresis, waves
 from irvane.study.waves import WaveError
 
@@ -65,11 +65,6 @@ def near(value_mv):
 
 def run(*args, env=None):
     return run_post("hysteresis", *args, env=env)
-
-
-def refused(result):
-    return result.returncode != 0 and result.stdout == "" and \
-        len(result.stderr.strip().splitlines()) == 1
 
 
 # ------------------------------------------------------------------------------

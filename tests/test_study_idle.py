@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from decks import BENCHES, HSPICE, figures_of, run_case, run_ngspice, run_post
+from decks import BENCHES, HSPICE, figures_of, garble, refused, run_case, run_ngspice, run_post
 from irvane.study import idle, waves
 from irvane.study.readpath import crossing
 from irvane.study.stages import deck_values
@@ -93,11 +93,6 @@ def opening(at):
 
 def run(*args, env=None):
     return run_post("idle", *args, env=env)
-
-
-def refused(result):
-    return result.returncode != 0 and result.stdout == "" and \
-        len(result.stderr.strip().splitlines()) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -262,19 +257,7 @@ def test_command_refuses_without_a_file(tmp_path):
 def test_command_refuses_garbled_data(tmp_path, case):
     path = tmp_path / "run.dat"
     waves.write(path, *bench())
-    lines = path.read_text().splitlines(keepends=True)
-    fields = lines[300].split()
-    if case == "token":
-        lines[300] = " ".join(fields[:3] + ["O.2"] + fields[4:]) + "\n"
-    elif case == "short_row":
-        lines[300] = " ".join(fields[:-1]) + "\n"
-    elif case == "nan":
-        lines[300] = " ".join(fields[:3] + ["nan"] + fields[4:]) + "\n"
-    elif case == "header":
-        lines = lines[1:]
-    else:
-        lines = []
-    path.write_text("".join(lines))
+    garble(path, case)
     result = run(path)
     assert refused(result), result
 

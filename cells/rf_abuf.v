@@ -20,7 +20,7 @@ module rf_abuf (
 
     reg state;
 
-    // power-up state, as the sign-off start state
+    // start state of the sign-off runs (the power-up state is not defined)
     initial state = 1'b0;
 
     // transparent while CLK is low

@@ -23,7 +23,7 @@ module rf_olatch (
 
     reg state;
 
-    // power-up state, as the sign-off start state
+    // start state of the sign-off runs (the power-up state is not defined)
     initial state = 1'b0;
 
     // transparent while RCK is high, from the half that HALF selects

@@ -21,7 +21,7 @@ module rf_stcell (
 
     reg state;
 
-    // power-up state, as the sign-off start state
+    // start state of the sign-off runs (the power-up state is not defined)
     initial state = 1'b0;
 
     // WBL and WBLB are a complementary pair; any other pair is undefined

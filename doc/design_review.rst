@@ -384,6 +384,11 @@ The runs and read-backs of this step showed the points below.
      - medium
      - The clocked input inverter and the storage inverter of rf_abuf have 1.0 um nfets and two 0.65 um pfet fingers for each device. rf_cgate keeps its latch. On the extracted cell the delays fell to 1.6 to 2.4 us at tt and 4.9 to 9.8 us at ss, and the minimum low width of CLK from 1,496 to 859 ns at tt.
      - Liberty of rf_abuf (README, section 5.3)
+   * - F14
+     - The documents gave Q low at power-up, the access rows as unmeasured, and -40 °C hysteresis from sweeps faster than the ST inverter settles.
+     - low
+     - Wording corrected, and sf -40 °C hysteresis listed under irvane:corners:hysteresis_hot.
+     - README, sections 2, 6.2 and 6.4
 
 8. Review of the split read bit line
 ====================================

@@ -480,6 +480,6 @@ def test_models_transparent_while_clock_low(libraries, tmp_path):
                                 text=True)
         shown = re.findall(r"^[01xz]{3}$", result.stdout, re.MULTILINE)
 
-        # CLK starts high, so the latches show their power-up state of 0
+        # CLK starts high, so the latches show their start state of 0
         assert shown[0] == "010"
         assert shown[1:] == [levels for _, levels in STEPS]

@@ -185,6 +185,11 @@ def write_report(path, run_note, corners, rows, table, misses, levels, swept):
              f"The figures below were printed by the benches of `make corners` ({run_note}). "
              "Every run is at 0.40 V on the extracted netlists. A figure marked with an "
              "asterisk misses its criterion, and section 6 lists the misses.",
+             "",
+             "At -40 C the 1 s sweeps of the butterfly and hysteresis benches run faster than "
+             "the ST inverter settles, so the margins and hysteresis printed there are above the "
+             "static figures. The hysteresis at sf -40 C fails 50 mV when swept slowly, although "
+             "it is not marked below.",
              ""]
 
     number = 1

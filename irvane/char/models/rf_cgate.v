@@ -16,7 +16,7 @@ module rf_cgate (
 
     reg enable;
 
-    // power-up state, as the sign-off start state
+    // start state of the sign-off runs (the power-up state is not defined)
     initial enable = 1'b0;
 
     // enable latch, transparent while CLK is low

@@ -47,7 +47,7 @@ The pins of each cell are given in the table below.
 | rf_olatch | RBH0, RBH1 | met2 | output | in line with RBL0 and RBL1, for the tiler to join |
 | all | VDD, VSS | met1 | supply | top and bottom rails |
 
-WBL and WBLB are a complementary pair, and so are RWL and RWLB. The sign-off configuration declares both pairs with `legal`, and the Verilog models return an unknown value for the other combinations. Both latches power up with Q low.
+WBL and WBLB are a complementary pair, and so are RWL and RWLB. The sign-off configuration declares both pairs with `legal`, and the Verilog models return an unknown value for the other combinations. The power-up content of the storage cells is not defined, because it depends on WD and on device mismatch, so a word must be written before it is read. The Verilog models and the sign-off configuration start with Q low by convention.
 
 ### 2.1 Driver and control columns
 
@@ -303,7 +303,7 @@ On commit c8bfaf2, before the split, the read-path bench gave 2,782 ns from RCLK
 | CK to RWLB / CK to RWL (rf_wldrv) | 550 / 836 ns | 1,740 / 2,647 ns |
 | RWLB or RWL to RBL, read of 1 / read of 0 | 1,247 / 648 ns | 3,852 / 2,310 ns |
 
-The split took the RBL stage of a read of 1 from 1,739 to 1,247 ns, while the clock gate and the word line grew by 78 and 73 ns under the RCK inputs of the output latches. RD follows RBL by 2.3 us for a read of 1 and 1.4 us for a read of 0 at tt, because RBL ramps for 1,420 ns (read of 1) and 680 ns (read of 0) from 20 to 80 % and an inverter at 0.40 V moves its output only as its input nears the rail. The path to RD is therefore 4,719 ns at tt against the access limit of 3,000 ns of step 6, and the output-latch stage stands in signoff/pending with its figures (finding S3).
+The split took the RBL stage of a read of 1 from 1,739 to 1,247 ns, while the clock gate and the word line grew by 78 and 73 ns under the RCK inputs of the output latches. RD follows RBL by 2.3 us for a read of 1 and 1.4 us for a read of 0 at tt, because RBL ramps for 1,420 ns (read of 1) and 680 ns (read of 0) from 20 to 80 % and an inverter at 0.40 V moves its output only as its input nears the rail. The path to RD is therefore 4,719 ns at tt and 19,723 ns at ss, against the access limits of 3,000 and 12,000 ns of step 6, so the built read path already misses both rows, by 57 % at tt and 64 % at ss. The tiled block adds wire and load to that path. The output-latch stage and the rows access_tt and access_ss stand in signoff/pending with these figures (finding S3).
 
 The idle bench gave the figures below in the same run. Both are bounded by goals of 40 mV, 10 % of the supply, as a read is (finding DR9).
 
@@ -362,7 +362,7 @@ Sign-off's arcs check simulates none of the setup, hold and RCK width entries of
 | fs at 125 °C | RBL at 352.3 mV in a read of 0 |
 | fs at -40 °C | the write through the planned driver does not finish within 300 us |
 
-The read holds within 10 % of the rail at every process corner at 25 °C and at -40 °C, and at 125 °C at every corner but fs. The idle bench, the write through rf_wdrv and the read path on the split column joined the configuration in this revision, and `make corners` has not run on them yet.
+The read holds within 10 % of the rail at every process corner at 25 °C and at -40 °C, and at 125 °C at every corner but fs. At -40 °C the 1 s sweeps of the butterfly and hysteresis benches run faster than the ST inverter settles, so the margins and hysteresis printed there are above the static figures. The hysteresis at sf -40 °C fails 50 mV when swept slowly, and it is listed under irvane:corners:hysteresis_hot in signoff/pending. The idle bench, the write through rf_wdrv and the read path on the split column joined the configuration in this revision, and `make corners` has not run on them yet.
 
 ## 7. CI time
 
